@@ -1,0 +1,56 @@
+.subckt wl_comparator inp inn clk outp outn vdda vss
+
+* preamplifier bias
+xrb vdda nbias vss sky130_fd_pr__res_high_po w=0.35 l=225 $ about 5 uA into the mirror, tracks the load resistors
+xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, wide for a low tail saturation voltage
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
+
+* preamplifier
+* The input pair is kept narrow because its gate-drain overlap is multiplied by the gain
+* and sets most of the input capacitance (below 8 fF a side).
+xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt keeps the tail out of triode at slow_cold
+xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as xm1
+xrl1 vdda pre_n vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 96 kohm, the 0.95 V drop sets the gain near 10
+xrl2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
+xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ sets the noise bandwidth, 29 fF on the node at the low cap corner
+xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ same as xc1
+
+* clock inverter
+xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the second tail only
+xmcp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the nmos
+
+* latch first stage
+xmf1 fa pre_p ftail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the preamplifier
+xmf2 fb pre_n ftail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmf1
+xmft ftail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the first stage integrates for longer than the clkb delay
+xmfr1 fa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge, 31 ns to do it
+xmfr2 fb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmfr1
+
+* latch second stage
+xmst stail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, wider than the cross pair
+xmp1 lat_p lat_n stail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair
+xmp2 lat_n lat_p stail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmp1
+xmn1 lat_p lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross pair
+xmn2 lat_n lat_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmn1
+xmr1 lat_p fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset and input, twice the cross nmos
+xmr2 lat_n fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmr1
+
+* latch output inverters
+* The inverters give lat_p and lat_n a load that does not depend on the decision held in
+* the sr latch, so the held state cannot bias the next decision.
+xmip sb_p lat_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the latch
+xmipp sb_p lat_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the nmos
+xmin sb_n lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmip
+xminp sb_n lat_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmipp
+
+* sr latch, nand pair
+xmsp1 outp sb_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one buf_1
+xmsp2 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsp1
+xmsn1 outp sb_p sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, same width as the pmos
+xmsn2 sn1 outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsn1
+xmsp3 outn sb_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsp1
+xmsp4 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsp1
+xmsn3 outn sb_n sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsn1
+xmsn4 sn2 outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsn1
+
+.ends wl_comparator

@@ -1,0 +1,45 @@
+* bootstrapped nmos sampling switch
+
+.subckt wl_sampler vin vout sample vdda vss
+
+* sample inverse
+xinvp sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* late copy of sampleb for the bottom plate switch
+* the bottom plate must stay grounded until the gate is up, and must ground only after the gate is down
+* l=1 sets most of the delay
+xdelayp sampled sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelayn sampled sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatep holdb sampled vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlaten holdb sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* main switch
+* w=7 holds ron below 190 ohm at every corner up to vin = 1.5 V; w=5 reached 316 ohm at fast_hot
+xswitch vout gate vin vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* boost capacitor, top plate (c0) on the boosted node
+* 10 x 10 um is about 206 fF, near 19 times the 11 fF switch gate
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* recharge in hold
+xcharge top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w=3 holds the bottom plate near vss while the gate charges; at w=1 it dipped to -0.5 V
+xbottom bottom holdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* gate pull-down, cascode on vdda keeps |vgd| of the lower device within vdd
+* w=10 makes the gate fall in well under 100 ps; at w=2 the slow edge cost 15 dB of sfdr
+xcascode gate vdda pull vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpull pull sampleb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* boost in track
+xtop gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* control of the top switch
+* once the gate is up, xfollow holds control on the bottom plate so that |vgs| of xtop stays at vdd
+xrelease control sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart control sample bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfollow control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends wl_sampler

@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry is a failure met while the first schematics were brought up, with its cause and the fix
+that is now in the design. Figures name the bench that showed them. All of them come from schematic
+simulations.
+
+Comparator
+----------
+
+Wrong decisions at 2.3 mV overdrive
+   With a standard-threshold input pair the preamplifier's output common mode sat near 1.05 V. The
+   latch's first stage then discharged in about 50 ps, before the clock inverter had turned on the
+   second stage's tail, and the preamplifier's 23 mV was lost (bench ``comparator``, typical,
+   -40 C). The input pair is now ``nfet_01v8_lvt``, which lowers the common mode to about 0.85 V,
+   and the first-stage tail is 1 um by 0.5 um, which slows the integration. Either change alone
+   was enough.
+
+Tail in triode
+   The standard-threshold pair needed so much gate voltage that the tail node sat at 0.07 to
+   0.11 V and the tail delivered about 17.6 uA. The low-threshold pair and a 16 um by 1 um mirror
+   leave the tail node at 0.15 V at slow_cold.
+
+Output capacitance at its floor
+   A 3.5 um square MIM gave 25.4 fF on each preamplifier output at fast_hot (capacitors low). It is
+   now 3.8 um square, 29.5 fF at fast_hot.
+
+Offset larger than planned
+   The input pair (1.5 um by 0.25 um) gives about 13 mV rms of input offset over 30 seeds of the
+   preamplifier alone, against a few mV in the plan. A larger pair would break the 8 fF input
+   capacitance. The offset is calibrated out, but it takes range from the DAC (see
+   ``converter.dac_range_v``). This is open.
+
+Sampler
+-------
+
+Slow gate fall
+   With 2 um pull-down devices on the switch gate the SFDR was 74.6 dB (60.8 dB at 0.6 um),
+   because a slow gate edge makes the turn-off instant depend on the signal. The cascode pull-down
+   is now 10 um wide, about 90 dB.
+
+On-resistance at fast_hot
+   A 5 um switch reached 316 ohm at vin = 1.5 V at fast_hot. It is now 7 um, at most 221 ohm at any
+   corner, and the boost capacitor grew to keep its ratio to the gate.
+
+Input pulled down at the sampling instant
+   The bottom-plate switch shared sampleb with the gate pull-down, so it grounded the boost
+   capacitor while the input device was still on and pulled vin down by a signal-dependent amount.
+   It is now driven from a late copy of sampleb (93.7 dB).
+
+Bottom plate below ground at track start
+   The bottom plate fell to -0.48 V while the gate charged from the boost capacitor before the
+   input device conducted, which forward-biased junctions and put 2.46 V across the control
+   devices. The late copy of sampleb keeps it grounded until the gate is up; the dip is now
+   -0.09 V (96.6 dB at typical, bench ``sampler``).
+
+Core
+----
+
+Dead band of the join switches at slow_cold
+   Standard-threshold join switches with 1.62 V on their gates both turn off around vcm at ss,
+   -40 C: the nmos measured 10.6 Mohm and the pmos was no better with its body at the supply. The
+   top plate then reaches the preamplifier through tens of nanoseconds in the decisions that
+   matter most. The join and park switches are now ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` pairs
+   (the lvt pmos alone gives 15 kohm there), and the ladder's reset switches are ``nfet_01v8_lvt``.
+
+Bench switch through the join switch
+   The first ``join_charge`` deck returned the joined top plate to vcm from the comparator side, so
+   646 fF settled through the join switch's dead band and the charge was read before it had
+   arrived (10 fC of apparent nonlinearity). The bench switches now act on the top plates.
+
+Supply branch at a clock edge
+   The first conversion decks stopped at the falling clock edge in cycle 0 of the third frame with
+   ``Timestep too small`` on the supply's branch current, at every method and step limit tried.
+   The conversion deck now sets abstol to 1e-10 A and chgtol to 1e-15 C. The measured currents are
+   averages of microamperes, so the looser current tolerance does not reach them.
+
+Logic outputs scaled by a behavioural source
+   The first logic include scaled each 0/1 bridge output by the digital supply through a B source.
+   The conversion stalled on one of those sources, so the bridges now drive the outputs at the
+   supply parameter directly.
+
+Logic and co-simulation
+-----------------------
+
+Library named ``.so``
+   vlnggen names its output after a ``.v`` source, so with ``.sv`` sources it wrote a hidden
+   ``.so``. The Makefile renames it, and the rename fails when Verilator did.
+
+Weights as build parameters
+   The stock Verilator shim of d_cosim drops sim_args, so plusargs never reach the model. The
+   weights and offset are Verilator parameters, one build per weight set (about 5 s), with
+   out-of-range defaults that stop elaboration when a value is missing.
+
+No port wider than 32 bits
+   Verilator emits ports over 64 bits in a form that vlnggen cannot parse, and the shim's bit shift
+   breaks above 32 bits. The wrapper has three output vectors of 17 to 32 bits, in declaration
+   order.
+
+Initial state before the first clock
+   Verilator starts every flop at zero and sees no reset edge when rst_n starts low, so pb and nb
+   started low. They are stored inverted, so that every flop resets to zero.
+
+Missing library passes
+   ngspice runs on with every d_cosim output at zero when the library is missing. The frame test
+   fails when ladder_rst never rises, and the converter fails when fewer than eight valid strobes
+   appear.

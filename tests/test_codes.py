@@ -1,0 +1,87 @@
+import pytest
+
+from wacon import codes, converter, ngspice
+from wacon.weights import LSB, nominal
+
+
+def test_inputs_span_ninety_percent():
+    assert codes.INPUTS[0] == pytest.approx(-0.972) and codes.INPUTS[-1] == pytest.approx(0.972)
+    assert len(codes.INPUTS) == 8
+
+
+def test_ideal_codes_have_no_error():
+    perfect = [codes.ideal(volts) for volts in codes.INPUTS]
+    assert codes.code_error(perfect) == pytest.approx(0)
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_worst_error_is_found_either_end(where):
+    near = [codes.ideal(volts) + 0.3 for volts in codes.INPUTS]
+    near[where] -= 2.1
+    assert codes.code_error(near) == pytest.approx(1.8)
+
+
+def test_error_scales_with_lsb():
+    doubled = [512 + 2 * (codes.ideal(volts) - 512) for volts in codes.INPUTS]
+    assert codes.code_error(doubled) == pytest.approx(0.972 / LSB)
+
+
+def test_garbled_codes_fail():
+    with pytest.raises(ValueError):
+        codes.code_error([512] * 7)
+    with pytest.raises(ValueError):
+        codes.code_error([512] * 7 + [float("nan")])
+    with pytest.raises(ValueError):
+        codes.code_error([512] * 7 + ["512"])
+
+
+def test_raw_codes_use_radix_weights():
+    weights, _ = nominal()
+    assert codes.raw_codes([[1] + [0] * 11]) == [round(weights[0])]
+    assert codes.raw_codes([[1] * 12, [0] * 12]) == [1023, 0]
+
+
+def test_offset_sign():
+    weights = [1.0] * 12
+    records = [[1] * 3 + [0] * 9, [1] * 5 + [0] * 7]
+    inputs = [(3 + 0.5 - 512) * LSB, (5 + 0.5 - 512) * LSB]
+    assert codes.input_offset(records, inputs, weights, 0.0) == pytest.approx(-0.5 * LSB)
+    assert codes.input_offset(records, inputs, weights, 1.0) == pytest.approx(0.5 * LSB)
+    with pytest.raises(ValueError):
+        codes.input_offset(records, inputs[:1], weights, 0.0)
+
+
+def test_power_counts_every_source():
+    assert codes.power([(1.8, -50e-6), (1.5, -10e-6), (0.3, 20e-6)]) == pytest.approx(90e-6 + 15e-6 + 6e-6)
+    with pytest.raises(ValueError):
+        codes.power([(1.8, float("nan"))])
+
+
+def found(frames=8, level=1.8):
+    values = {f"strobe{frame}": frame * 1e-6 for frame in range(1, frames + 1)}
+    for frame in range(1, frames + 1):
+        bits = f"{frame * 100:010b}" + f"{frame:012b}"
+        for name, bit in zip(converter.CODE_BITS + converter.RAW_BITS, bits):
+            values[f"f{frame}_{name}"] = level * int(bit)
+    return values
+
+
+def test_records_read_each_strobe():
+    result, decisions = converter.records(found(), 8, 1.8, "here")
+    assert result == [100 * frame for frame in range(1, 9)]
+    assert decisions[2] == [0] * 10 + [1, 1]
+
+
+def test_short_or_long_runs_fail():
+    with pytest.raises(ngspice.SimulationError, match="strobe8"):
+        converter.records(found(frames=7), 8, 1.8, "here")
+    extra = found(frames=9)
+    with pytest.raises(ngspice.SimulationError, match="more than 8"):
+        converter.records(extra, 8, 1.8, "here")
+
+
+def test_undecided_level_fails():
+    values = found()
+    values["f3_code4"] = 0.9
+    with pytest.raises(ngspice.SimulationError, match="logic level"):
+        converter.records(values, 8, 1.8, "here")

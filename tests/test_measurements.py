@@ -1,0 +1,103 @@
+import pytest
+
+from wacon import dac_steps, join_charge, ngspice, stimulus
+
+
+def reads():
+    return [(node, decision, 0, 0) for node in range(1, 12) for decision in (1, 0)]
+
+
+def values(step=lambda node: 0.5 / 1.87 ** (node - 1), common=0.0, skew=0.0):
+    found = {}
+    for node, decision, _, _ in reads():
+        move = step(node) / 2 * (1 + skew * decision)
+        sign = -1 if decision else 1
+        found |= {f"pb{node}_{decision}": 0.9, f"nb{node}_{decision}": 0.9,
+                  f"pa{node}_{decision}": 0.9 + sign * move + common, f"na{node}_{decision}": 0.9 - sign * move + common}
+    return found
+
+
+def test_steps_are_positive_both_ways():
+    one, zero, common = dac_steps.steps(values(), reads(), "here")
+    assert one[0] == pytest.approx(0.5) and zero[0] == pytest.approx(0.5)
+    assert one[10] == pytest.approx(0.5 / 1.87 ** 10)
+    assert common == pytest.approx(0, abs=1e-12)
+
+
+def test_common_mode_and_mismatch_are_seen():
+    one, zero, common = dac_steps.steps(values(common=0.002, skew=0.02), reads(), "here")
+    figures = dac_steps.figures(one, zero, common)
+    assert figures["dac_common_mode_mv"] == pytest.approx(2.0)
+    assert figures["dac_step_match_pct"] == pytest.approx(2 / 1.01, rel=1e-3)
+    assert figures["dac_radix_min"] == pytest.approx(1.87) and figures["dac_radix_max"] == pytest.approx(1.87)
+
+
+def test_radix_extremes_in_both_orders():
+    for bend in (3, 8):
+        one, zero, common = dac_steps.steps(values(step=lambda node: 0.5 / 1.87 ** (node - 1) * (1.03 if node == bend else 1)),
+                                            reads(), "here")
+        figures = dac_steps.figures(one, zero, common)
+        assert figures["dac_radix_max"] == pytest.approx(1.87 * 1.03)
+        assert figures["dac_radix_min"] == pytest.approx(1.87 / 1.03)
+
+
+def test_a_swapped_line_is_a_wrong_sign():
+    one, zero, common = dac_steps.steps(values(step=lambda node: -0.01 if node == 4 else 0.5 / 1.87 ** (node - 1)), reads(), "here")
+    assert dac_steps.figures(one, zero, common) == {"dac_wrong_sign": 2}
+
+
+def test_missing_read_fails():
+    found = values()
+    del found["na7_0"]
+    with pytest.raises(ngspice.SimulationError, match="na7_0"):
+        dac_steps.steps(found, reads(), "here")
+
+
+def test_straight_line_has_no_residue():
+    inputs = [-0.5, -0.2, 0.1, 0.4, 0.6]
+    assert join_charge.residue(inputs, [0.9 + 0.97 * x for x in inputs]) == pytest.approx(0, abs=1e-12)
+
+
+def test_bow_is_measured():
+    inputs = [x / 10 - 0.5 for x in range(11)]
+    bowed = [0.9 + 0.97 * x + 0.01 * (x * x - 0.1) for x in inputs]
+    assert 0.001 < join_charge.residue(inputs, bowed) < 0.002
+    assert join_charge.residue(inputs, [0.9 + 0.97 * x + 0.02 * (x * x - 0.1) for x in inputs]) == pytest.approx(
+        2 * join_charge.residue(inputs, bowed))
+
+
+def test_fit_needs_points():
+    with pytest.raises(ValueError):
+        join_charge.residue([0.1, 0.2], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        join_charge.residue([0.1] * 4, [0.1, 0.2, 0.3, 0.4])
+
+
+LOG = """
+Circuit: core steps
+gain_high_p         =  1.143210e+00 at=  3.000000e-07
+threshold = -1.250000e-03
+trim_low = -1.26e-03
+ meas tran bad find v(x) at=5 failed!
+Error: measure  other  find(AT) : out of interval
+"""
+
+
+def test_log_values():
+    found = ngspice.values("threshold = -1.25e-03\ntrim_low = 2\n")
+    assert found == {"threshold": -1.25e-3, "trim_low": 2.0}
+    assert "bad" not in ngspice.values(LOG) and "other" not in ngspice.values(LOG)
+    assert ngspice.failed_measures(LOG) == ["bad", "other"]
+    assert ngspice.errors(LOG) == []
+    assert ngspice.errors("Error: unknown subckt: xq\n") == ["Error: unknown subckt: xq"]
+
+
+def test_sequence_moves_each_line_once_each_way():
+    lines = stimulus.core_lines()
+    found, end = stimulus.step_sequence(lines, 1e-6, 40e-9)
+    assert len(found) == 22 and end == pytest.approx(1e-6 + 22 * 80e-9)
+    assert lines.events["pa1"] == [(0.0, 0), (1e-6, 1), (1.04e-6, 0)]
+    assert lines.events["nb1"] == [(0.0, 1), (1e-6, 0), (1.04e-6, 1)]
+    assert lines.events["pb1"] == [(0.0, 1), (1.08e-6, 0), (1.12e-6, 1)]
+    with pytest.raises(ValueError):
+        lines.set(0.5e-6, {"pa1": 1})
