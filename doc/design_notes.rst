@@ -69,6 +69,37 @@ Bench switch through the join switch
    646 fF settled through the join switch's dead band and the charge was read before it had
    arrived (10 fC of apparent nonlinearity). The bench switches now act on the top plates.
 
+Sampled charge read from an integrated current
+   ``join_charge`` first integrated the bench switch's current with ``.meas integ``. ngspice
+   restarts its integration at first order at every breakpoint, and the bench switch closes on
+   one, so the integral was not the charge that moved: 0.84 fC of bow at typical where a charge
+   amplifier reads 0.24 fC from the same circuit, and 3.7 fC with an ideal bench switch. The bench
+   now returns each top plate through an ideal switch into the virtual ground of an ideal charge
+   amplifier and reads the charge from its output voltage; ``tests/test_measurements.py`` pushes a
+   known charge into it both ways.
+
+Sampled charge bowed by the sampler's turn-off
+   Row ``join_charge`` (at most 0.15 fC a side). Every figure below is from the ``join_charge``
+   bench with the charge amplifier, schematic, written as typical / slow_cold / fast_hot.
+
+   Attempt 1, the lvt join and park pairs with break-before-make: 0.236 / 0.264 / 0.222 fC a
+   side, and 0.009 / 0.004 / 0.032 fC for half the difference of the sides, so the bow is even
+   order. With the join switches held open it stays (0.24 fC at typical), and with both samplers
+   replaced by ideal switches it falls to 0.03 fC: the cause is the charge that the bootstrapped
+   switch leaves on the top plate as it turns off. A gate held at exactly vin + 1.8 V by an ideal
+   source gives 0.12 fC, and removing the switch's drain junction gives 0.18 fC.
+
+   Attempt 2, a 6 um switch in two fingers with the top plate on the shared drain, and the gate
+   pull-down cut from 10 um to 5 um to slow the gate's fall: 0.139 / 0.891 / 0.135 fC. At
+   slow_cold the slow edge lets the input level set the instant of turn-off.
+
+   Attempt 3, the pull-down back at 10 um in two fingers with the boosted gate on the shared drain,
+   and the inverter that drives it (sampleb) widened from 0.84 and 1.68 um to 2 and 4 um, so that
+   the pull-down turns on sharply at every corner: 0.105 / 0.129 / 0.097 fC, met. The figure
+   depends on that edge. In a sweep of the same deck, pull-downs of 8 and 12 um with the wide
+   inverter gave 0.21 and 0.18 fC at slow_cold, and the narrow inverter with 10 um gave 0.26 fC.
+   The sampler's SFDR fell from 96.6 dB to 89.7 dB (bench ``sampler``, typical).
+
 Supply branch at a clock edge
    The first conversion decks stopped at the falling clock edge in cycle 0 of the third frame with
    ``Timestep too small`` on the supply's branch current, at every method and step limit tried.

@@ -41,9 +41,11 @@ target); a case that still fails says so.
      - high
      - Join switches open during track, preamplifier inputs parked at vcm, break-before-make from
        sample. The join and park switches are lvt pairs, because standard devices leave a dead
-       band around vcm at slow_cold (see the design notes).
-     - Bench ``join_charge`` returns each sampled top plate to vcm through a bench switch and fits
-       the charge that flows against the input; row ``join_charge`` (at most 0.15 fC). RESULT_DR3
+       band around vcm at slow_cold. The sampler's own turn-off charge then dominated the bow,
+       and its gate pull-down now turns on sharply at every corner (see the design notes).
+     - Bench ``join_charge`` returns each sampled top plate to vcm through an ideal bench switch
+       into an ideal charge amplifier and fits the charge against the input a side; row
+       ``join_charge`` (at most 0.15 fC) at every corner. RESULT_DR3
    * - DR4
      - A comparator offset measured in a separate deck belongs to another mismatch draw.
      - high

@@ -2,7 +2,12 @@
 
 After each sample the joined top plate is returned to vcm through a bench switch, and the charge
 that flows is the one that the conversion must account for at every threshold, where the top plates
-sit at vcm with the preamplifier balanced."""
+sit at vcm with the preamplifier balanced.
+
+The charge is read as a voltage: the bench switch leads into the virtual ground of an ideal charge
+amplifier, and the charge is the feedback capacitance times the change of its output. Integrating
+the switch's current instead was wrong by up to 0.8 fC, because ngspice restarts its integration at
+first order on every breakpoint, so the integral of a branch current is not the charge that moved."""
 
 import sys
 
@@ -16,6 +21,10 @@ FRAME = 400e-9
 TRACK = 230e-9
 CLOSE = 20e-9
 OPEN = 100e-9
+# the amplifier's feedback capacitor is released this long before the bench switch closes
+RELEASE = 10e-9
+FEEDBACK_FARADS = 1e-12
+AMPLIFIER_GAIN = 1e5
 
 
 def levels():
@@ -26,9 +35,28 @@ def core_ports():
     return " ".join(["sample", "ladder_rst", "cmp_clk", *stimulus.dac_lines(), "cmp"])
 
 
+def charge_amplifier(side, node, reset, reference="vcm"):
+    """Ideal charge amplifier: node q<side> held at the reference, output out<side>.
+
+    The charge that enters q<side> while reset is low is -FEEDBACK_FARADS times the output's change."""
+    return [f"e{side}amp out{side} {reference} {reference} {node} {AMPLIFIER_GAIN:g}",
+            f"cf{side} {node} out{side} {FEEDBACK_FARADS:g}",
+            f"s{side}reset {node} out{side} {reset} 0 feedback_reset"]
+
+
+RESET_MODEL = ".model feedback_reset sw vt={vdd/2} vh=0.01 ron=1k roff=1e15"
+
+
+def charge_reads(name, side, begin, end):
+    """Measure cards for the charge that entered the amplifier of one side between begin and end."""
+    return [f".meas tran {name}_before find v(out{side}) at={begin:.6g}",
+            f".meas tran {name}_after find v(out{side}) at={end:.6g}",
+            f".meas tran {name} param='{-FEEDBACK_FARADS:g}*({name}_after-{name}_before)'"]
+
+
 def deck(run):
     lines = stimulus.core_lines()
-    probe = stimulus.Lines({"probe": 0})
+    probe = stimulus.Lines({"probe": 0, "reset": 1})
     windows = []
     for index in range(POINTS):
         start = index * FRAME + 20e-9
@@ -36,24 +64,23 @@ def deck(run):
         lines.set(start + TRACK - 25e-9, {"ladder_rst": 0})
         held = start + TRACK
         lines.set(held, {"sample": 0})
+        probe.set(held + CLOSE - RELEASE, {"reset": 0})
         probe.set(held + CLOSE, {"probe": 1})
         probe.set(held + OPEN, {"probe": 0})
+        probe.set(held + OPEN + RELEASE, {"reset": 1})
         windows.append((held + CLOSE - 5e-9, held + OPEN - 5e-9))
         lines.set(held + OPEN + 20e-9, {"ladder_rst": 1})
     inputs = [(index * FRAME + 5e-9 if index else 0.0, level) for index, level in enumerate(levels())]
     cards = ["join charge", *run.includes("wl_adc"), f"xadc vinp vinn vrefp vrefn vcm vdda vddd 0 {core_ports()} wl_adc",
              *supplies(), *input_sources(inputs), *lines.sources(), *probe.sources(),
-             "* bench switches that return each top plate to vcm, through its own ammeter",
-             "vqp qp vcm 0", "vqn qn vcm 0",
-             "xprobe_n probe 0 0 vddd vddd probe_n sky130_fd_sc_hd__inv_1",
-             *(f"xq{side}n xadc.top{side} probe q{side} 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-               for side in "pn"),
-             *(f"xq{side}p xadc.top{side} probe_n q{side} vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-               for side in "pn"),
+             "* bench switches that return each top plate to vcm, into the virtual ground of a charge amplifier",
+             *charge_amplifier("p", "qp", "reset"), *charge_amplifier("n", "qn", "reset"), RESET_MODEL,
+             "* ideal, so that the bench adds no junction or channel charge of its own to the top plates",
+             *(f"sq{side} xadc.top{side} q{side} probe 0 bench_switch" for side in "pn"),
+             ".model bench_switch sw vt={vdd/2} vh=0.01 ron=100 roff=1e15",
              f".tran 0.1n {POINTS * FRAME:.6g}"]
     for index, (begin, end) in enumerate(windows):
-        cards += [f".meas tran p{index} integ i(vqp) from={begin:.6g} to={end:.6g}",
-                  f".meas tran n{index} integ i(vqn) from={begin:.6g} to={end:.6g}"]
+        cards += charge_reads(f"p{index}", "p", begin, end) + charge_reads(f"n{index}", "n", begin, end)
     return "\n".join(cards + [".end", ""])
 
 
@@ -82,6 +109,9 @@ def main():
         print(f"input {2 * volts:+.3f} V: {one * 1e15:+.3f} fC on p, {other * 1e15:+.3f} fC on n")
     worst = max(residue(side, charge_p), residue([-x for x in side], charge_n))
     print(f"join_residue_fc = {worst * 1e15:.6g}")
+    # what the comparator sees: half the difference of the two sides, against the input a side
+    differential = [(one - other) / 2 for one, other in zip(charge_p, charge_n)]
+    print(f"join_residue_differential_fc = {residue(side, differential) * 1e15:.6g}")
 
 
 if __name__ == "__main__":
