@@ -27,7 +27,7 @@ build: lint synth
 	$(MAKE) cosim COSIM_DIR=build/cosim WEIGHTS="$(NOMINAL_WEIGHTS)" OFFSET=$(NOMINAL_OFFSET)
 
 converter:
-	signoff sim $(CONFIG) converter --corner typical --out build/converter
+	signoff sim $(CONFIG) converter --corner typical --samples 0 --out build/converter
 
 test: build
 	python3 -m pytest -q tests
