@@ -65,6 +65,12 @@ make converter   # the whole converter at the typical corner, calibrated, in ngs
 make test        # builds the logic from source, runs the Python tests and signoff on every configuration
 ```
 
+`make converter` prints each frame's code and every figure of the converter bench (about 12
+minutes). It ends with make's error status for as long as the model is not built, because the
+bench prints no `model_error_lsb`, so row model_agreement is not measured. The other rows of the
+bench (code_error_typical, code_error, power, dac_range) were met at typical when the command
+was run on a clean clone of commit 7ddcc91.
+
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
 are make targets (`make review` runs the ladder and sampled-charge benches at every corner).
 
