@@ -103,14 +103,14 @@ def test_sequence_moves_each_line_once_each_way():
         lines.set(0.5e-6, {"pa1": 1})
 
 
-def charge_deck(folder, step_volts, farads=500e-15):
+def charge_deck(folder, step_volts, farads=500e-15, read_end=55e-9):
     """A capacitor whose far plate steps by step_volts pushes farads * step_volts into the amplifier."""
     cards = ["charge amplifier", ".param vdd=1.8 vcm=0.9", "vcm vcm 0 {vcm}",
              "vreset reset 0 pwl(0 1.8 10n 1.8 10.1n 0)",
              f"vstep far 0 pwl(0 0 30n 0 31n {step_volts})",
              f"cpush far qp {farads:g}",
              *join_charge.charge_amplifier("p", "qp", "reset"), join_charge.RESET_MODEL,
-             ".tran 0.1n 60n", *join_charge.charge_reads("pushed", "p", 20e-9, 55e-9), ".end", ""]
+             ".tran 0.1n 60n", *join_charge.charge_reads("pushed", "p", 20e-9, read_end), ".end", ""]
     path = folder / "charge.sp"
     path.write_text("\n".join(cards))
     return ngspice.values(ngspice.run(path))
@@ -122,8 +122,7 @@ def test_charge_amplifier_reads_a_known_charge(tmp_path, step_volts):
     assert found["pushed"] == pytest.approx(500e-15 * step_volts, rel=1e-3)
 
 
-def test_charge_amplifier_without_its_reads_fails(tmp_path):
-    found = charge_deck(tmp_path, 0.3)
-    del found["pushed_after"]
-    with pytest.raises(ngspice.SimulationError, match="pushed_after"):
-        ngspice.need(found, ["pushed_before", "pushed_after"], "here")
+def test_charge_read_after_the_run_gives_no_charge(tmp_path):
+    found = charge_deck(tmp_path, 0.3, read_end=80e-9)
+    with pytest.raises(ngspice.SimulationError, match="pushed"):
+        ngspice.need(found, ["pushed"], "here")

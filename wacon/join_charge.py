@@ -36,9 +36,9 @@ def core_ports():
 
 
 def charge_amplifier(side, node, reset, reference="vcm"):
-    """Ideal charge amplifier: node q<side> held at the reference, output out<side>.
+    """Ideal charge amplifier: node held at the reference, output out<side>.
 
-    The charge that enters q<side> while reset is low is -FEEDBACK_FARADS times the output's change."""
+    The charge that enters node while reset is low is -FEEDBACK_FARADS times the output's change."""
     return [f"e{side}amp out{side} {reference} {reference} {node} {AMPLIFIER_GAIN:g}",
             f"cf{side} {node} out{side} {FEEDBACK_FARADS:g}",
             f"s{side}reset {node} out{side} {reset} 0 feedback_reset"]
