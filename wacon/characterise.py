@@ -5,8 +5,7 @@ ngspice hands every device of the core the same mismatch draw in all three runs.
 
 from . import ngspice, stimulus
 from .bench import supplies
-from .core import input_sources
-from .join_charge import core_ports
+from .core import core_instance, input_sources
 
 SMALL_VOLTS = 0.02
 DWELL = 40e-9
@@ -17,10 +16,6 @@ NULLED_NODES = range(1, 7)
 # top-plate differential per node, from the typical corner, to aim each nulled sample
 EXPECTED_STEP = [0.531 / 1.887 ** index for index in range(11)]
 EXPECTED_GAIN = 0.975
-
-
-def core_instance():
-    return f"xadc vinp vinn vrefp vrefn vcm vdda vddd 0 {core_ports()} wl_adc"
 
 
 def _track(lines, start, track=250e-9):

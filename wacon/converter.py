@@ -5,8 +5,8 @@ import sys
 
 from . import codes, ngspice, stimulus, weights
 from .bench import Run, supplies
-from .characterise import characterise, core_instance
-from .core import input_sources
+from .characterise import characterise
+from .core import core_instance, input_sources
 
 RAMP = 200e-9
 RELEASE = 420e-9

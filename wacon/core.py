@@ -1,7 +1,18 @@
-"""Bench-side circuit around the whole core."""
+"""The whole core as the benches instantiate it, and the bench-side circuit around it."""
+
+from . import stimulus
 
 SOURCE_OHMS = 1000
 EDGE = 1e-9
+
+
+def core_ports():
+    return " ".join(["sample", "ladder_rst", "cmp_clk", *stimulus.dac_lines(), "cmp"])
+
+
+def core_instance():
+    """The core, which must be the first instance of every deck that feeds the pins (mismatch draws follow it)."""
+    return f"xadc vinp vinn vrefp vrefn vcm vdda vddd 0 {core_ports()} wl_adc"
 
 
 def input_sources(levels):

@@ -13,7 +13,7 @@ import sys
 
 from . import ngspice, stimulus
 from .bench import Run, supplies
-from .core import input_sources
+from .core import core_instance, input_sources
 from .weights import FULL_SCALE
 
 POINTS = 9
@@ -29,10 +29,6 @@ AMPLIFIER_GAIN = 1e5
 
 def levels():
     return [FULL_SCALE * (2 * index / (POINTS - 1) - 1) for index in range(POINTS)]
-
-
-def core_ports():
-    return " ".join(["sample", "ladder_rst", "cmp_clk", *stimulus.dac_lines(), "cmp"])
 
 
 def charge_amplifier(side, node, reset, reference="vcm"):
@@ -71,7 +67,7 @@ def deck(run):
         windows.append((held + CLOSE - 5e-9, held + OPEN - 5e-9))
         lines.set(held + OPEN + 20e-9, {"ladder_rst": 1})
     inputs = [(index * FRAME + 5e-9 if index else 0.0, level) for index, level in enumerate(levels())]
-    cards = ["join charge", *run.includes("wl_adc"), f"xadc vinp vinn vrefp vrefn vcm vdda vddd 0 {core_ports()} wl_adc",
+    cards = ["join charge", *run.includes("wl_adc"), core_instance(),
              *supplies(), *input_sources(inputs), *lines.sources(), *probe.sources(),
              "* bench switches that return each top plate to vcm, into the virtual ground of a charge amplifier",
              *charge_amplifier("p", "qp", "reset"), *charge_amplifier("n", "qn", "reset"), RESET_MODEL,
