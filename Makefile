@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review cosim lint synth clean FORCE
+.PHONY: all build converter test signoff review offset-spread cosim lint synth clean FORCE
 
 all: build
 
@@ -43,6 +43,19 @@ review:
 	for corner in typical slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) dac_steps join_charge --corner $$corner --out build/review/$$corner -j $(JOBS) || exit 1; \
 	done
+
+# offset of the first decision over fixed mismatch seeds, outside CI
+SPREAD_OUT ?= build/offset-spread
+SPREAD_SAMPLES ?= 30
+SPREAD_JOBS ?= 3
+
+offset-spread:
+	signoff sim benches/review.toml offset --corner slow_cold,fast_hot \
+	    --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out $(SPREAD_OUT)
+	python3 -m wacon.spread $(SPREAD_OUT) offset offset_mv --corners slow_cold fast_hot \
+	    --samples $(SPREAD_SAMPLES) > $(SPREAD_OUT)/spread.part
+	mv $(SPREAD_OUT)/spread.part $(SPREAD_OUT)/spread.md
+	cat $(SPREAD_OUT)/spread.md
 
 
 cosim: $(COSIM_DIR)/wl_sar_cosim.so

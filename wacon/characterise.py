@@ -113,6 +113,29 @@ def offset_deck(run):
     return "\n".join(cards + [".end", ""])
 
 
+def read_bisection(text, where):
+    """(threshold, low, high) in volts from the offset deck's log.
+
+    A decision read that fails inside the loop would leave the previous round's value in place,
+    so any failed measure voids the bisection."""
+    failed = ngspice.failed_measures(text)
+    if failed:
+        raise ngspice.SimulationError(f"{where}: measure {failed[0]} failed")
+    threshold, low, high = ngspice.need(ngspice.values(text), ["threshold", "trim_low", "trim_high"], where)
+    if not low <= threshold <= high:
+        raise ngspice.SimulationError(f"{where}: the threshold {threshold:g} V is not within its bounds")
+    if min(abs(low), abs(high)) >= TRIM_SPAN * 0.999:
+        raise ngspice.SimulationError(f"{where}: the threshold lies outside +-{TRIM_SPAN * 1e3:g} mV")
+    return threshold, low, high
+
+
+def bisection(run):
+    """Threshold and its final bounds from the offset deck, run in the run's folder."""
+    path = run.folder / "offset.sp"
+    path.write_text(offset_deck(run))
+    return read_bisection(ngspice.run(path), path)
+
+
 def characterise(run):
     """Measured steps, gain and threshold, each from a run whose first instance is the core."""
     text, toggles, nulled = steps_deck(run)
@@ -135,11 +158,6 @@ def characterise(run):
         (step_one if decision else step_zero)[node] = -move if decision else move
     nodes = sorted(step_one)
 
-    path = run.folder / "offset.sp"
-    path.write_text(offset_deck(run))
-    found = ngspice.values(ngspice.run(path))
-    threshold, low, high = ngspice.need(found, ["threshold", "trim_low", "trim_high"], path)
-    if min(abs(low), abs(high)) >= TRIM_SPAN * 0.999:
-        raise ngspice.SimulationError(f"{path}: the threshold lies outside +-{TRIM_SPAN * 1e3:g} mV")
+    threshold, _, _ = bisection(run)
     return {"gain": gain, "step_one": [step_one[node] for node in nodes], "step_zero": [step_zero[node] for node in nodes],
             "threshold": threshold, "sampled_offset": sampled_offset}
