@@ -6,10 +6,10 @@ xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
 
 * preamplifier
-* The input pair is kept narrow because its gate-drain overlap is multiplied by the gain
-* and sets most of the input capacitance (below 8 fF a side).
-xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt keeps the tail out of triode at slow_cold
-xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as xm1
+* The input pair sets almost all of the offset, which the DAC range pays for. Its area is
+* as large as the input capacitance allows (about 26 fF a side with the gain's Miller share).
+xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2.8 um2 for about 4.5 mV rms, lvt keeps the tail out of triode at slow_cold
+xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xm1
 xrl1 vdda pre_n vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 96 kohm, the 0.95 V drop sets the gain near 10
 xrl2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
 xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ sets the noise bandwidth, 29 fF on the node at the low cap corner
@@ -20,8 +20,8 @@ xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmcp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the nmos
 
 * latch first stage
-xmf1 fa pre_p ftail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the preamplifier
-xmf2 fb pre_n ftail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmf1
+xmf1 fa pre_p ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, its offset referred through the preamplifier is about 0.6 mV rms
+xmf2 fb pre_n ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmf1
 xmft ftail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the first stage integrates for longer than the clkb delay
 xmfr1 fa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge, 31 ns to do it
 xmfr2 fb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmfr1
