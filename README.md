@@ -74,7 +74,7 @@ was run on a clean clone of commit 7ddcc91.
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
 are make targets (`make review` runs the ladder and sampled-charge benches at every corner).
 `make offset-spread` runs the offset bench of benches/review.toml, the core's bisection on its
-first decision, for seeds 1 to 30 at slow_cold and fast_hot (about 45 minutes on 3 cores), and
+first decision, for seeds 1 to 30 at slow_cold and fast_hot (about 40 minutes on 3 cores), and
 writes the mean, standard deviation, least and greatest offset and every seed's value to
 build/offset-spread/spread.md.
 
