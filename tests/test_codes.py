@@ -85,3 +85,45 @@ def test_undecided_level_fails():
     values["f3_code4"] = 0.9
     with pytest.raises(ngspice.SimulationError, match="logic level"):
         converter.records(values, 8, 1.8, "here")
+
+
+def inner_extremes(lows, highs):
+    values = {}
+    for node, low, high in zip(converter.INNER_NODES, lows, highs):
+        values[f"inner_{node}_min"], values[f"inner_{node}_max"] = low, high
+    return values
+
+
+@pytest.mark.parametrize("low_at, high_at", [(0, 19), (19, 0)])
+def test_inner_node_extremes_either_end(low_at, high_at):
+    lows, highs = [0.6] * 20, [1.2] * 20
+    lows[low_at], highs[high_at] = 0.35, 1.41
+    lows[high_at], highs[low_at] = 0.41, 1.35
+    low, low_node, high, high_node = converter.inner_node_range(inner_extremes(lows, highs), converter.INNER_NODES, "here")
+    assert (low, high) == (0.35, 1.41)
+    assert (low_node, high_node) == (converter.INNER_NODES[low_at], converter.INNER_NODES[high_at])
+
+
+def test_missing_inner_node_fails():
+    values = inner_extremes([0.6] * 20, [1.2] * 20)
+    del values["inner_n11_max"]
+    with pytest.raises(ngspice.SimulationError, match="inner_n11_max"):
+        converter.inner_node_range(values, converter.INNER_NODES, "here")
+    with pytest.raises(ValueError):
+        converter.inner_node_range(values, [], "here")
+
+
+def test_inner_node_cards_read_a_nested_node_after_the_ramp(tmp_path):
+    # the dip to -0.5 V comes before start and must not count
+    cards = ["inner nodes",
+             ".subckt ladder", "vnode p2 0 pwl(0 -0.5 10n -0.5 11n 0.9 30n 0.9 31n 1.45 40n 1.45 41n 0.27)",
+             "rn7 n7 0 1k", "in7 0 n7 dc 1.1m", ".ends",
+             ".subckt core", "xdac ladder", ".ends",
+             "xadc core", ".control", "tran 0.1n 60n", *converter.inner_node_cards(["p2", "n7"], 20e-9), ".endc", ".end", ""]
+    path = tmp_path / "inner.sp"
+    path.write_text("\n".join(cards))
+    found = ngspice.values(ngspice.run(path))
+    low, low_node, high, high_node = converter.inner_node_range(found, ["p2", "n7"], path)
+    assert (low_node, high_node) == ("p2", "p2")
+    assert low == pytest.approx(0.27, abs=1e-6) and high == pytest.approx(1.45, abs=1e-6)
+    assert found["inner_n7_min"] == pytest.approx(1.1, abs=1e-6) and found["inner_n7_max"] == pytest.approx(1.1, abs=1e-6)

@@ -14,6 +14,7 @@ FRAMES = 8
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 RAW_BITS = [f"raw{bit}" for bit in range(11, -1, -1)]
 READ_DELAY = 20e-9
+INNER_NODES = [f"{side}{node}" for side in "pn" for node in range(2, 12)]
 
 
 def timing(run):
@@ -55,6 +56,7 @@ def conversion_deck(run, library, frames=FRAMES):
              f"meas tran vddd_current avg i(vddd) from={start:.6g} to={start + frames * 16 * period:.6g}",
              *(f"meas tran {name}_current avg i({name}) from={start:.6g} to={start + frames * 16 * period:.6g}" for name in ("vrefp", "vrefn", "vvcm")),
              f"meas tran strobe{frames + 1} when v(valid)={run.vdd / 2} rise={frames + 1}"]
+    cards += inner_node_cards(INNER_NODES, RAMP)
     for frame in range(1, frames + 1):
         cards += [f"meas tran strobe{frame} when v(valid)={run.vdd / 2} rise={frame}",
                   f"let read = strobe{frame} + {READ_DELAY:g}"]
@@ -81,6 +83,22 @@ def records(found, frames, vdd, where):
     return result_codes, decisions
 
 
+def inner_node_cards(nodes, start):
+    """Extremes of each floating ladder node from start on, once the supplies are up."""
+    return [f"meas tran inner_{node}_{extreme} {extreme} v(xadc.xdac.{node}) from={start:g}" for node in nodes for extreme in ("min", "max")]
+
+
+def inner_node_range(found, nodes, where):
+    """(lowest, its node, highest, its node) over the floating ladder nodes' measured extremes."""
+    if not nodes:
+        raise ValueError("no inner nodes")
+    lows = ngspice.need(found, [f"inner_{node}_min" for node in nodes], where)
+    highs = ngspice.need(found, [f"inner_{node}_max" for node in nodes], where)
+    low, low_node = min(zip(lows, nodes))
+    high, high_node = max(zip(highs, nodes))
+    return low, low_node, high, high_node
+
+
 def main():
     run = Run()
     measured = characterise(run)
@@ -100,6 +118,7 @@ def main():
     span = [sum(step_one) / measured["gain"], sum(step_zero) / measured["gain"]]
     offset_volts = -measured["threshold"]
     _, blind_offset = weights.bringup(step_one, step_zero, measured["gain"], 0.0)
+    inner_low, low_node, inner_high, high_node = inner_node_range(found, INNER_NODES, path)
 
     for frame, (volts, code, bits) in enumerate(zip(codes.INPUTS, result_codes, decisions), 1):
         print(f"frame {frame}: input {volts:+.4f} V, ideal {codes.ideal(volts):.2f}, code {code}, raw {''.join(map(str, bits))}")
@@ -113,6 +132,9 @@ def main():
     print(f"sampled_offset_mv = {measured['sampled_offset'] * 1e3:.6g}")
     print(f"offset_mv = {offset_volts * 1e3:.6g}")
     print(f"offset_conversion_mv = {codes.input_offset(decisions, codes.INPUTS, weight, blind_offset) * 1e3:.6g}")
+    print(f"inner nodes: lowest on {low_node}, highest on {high_node}")
+    print(f"inner_node_min_v = {inner_low:.6g}")
+    print(f"inner_node_max_v = {inner_high:.6g}")
 
 
 if __name__ == "__main__":
