@@ -1,6 +1,7 @@
 import pytest
 
 from wacon import dac_steps, join_charge, ngspice, stimulus
+from wacon.bench import Run
 
 
 def reads():
@@ -126,3 +127,15 @@ def test_charge_read_after_the_run_gives_no_charge(tmp_path):
     found = charge_deck(tmp_path, 0.3, read_end=80e-9)
     with pytest.raises(ngspice.SimulationError, match="pushed"):
         ngspice.need(found, ["pushed"], "here")
+
+
+def test_join_deck_sets_tight_tolerances(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8",
+               "SIGNOFF_VREFP": "1.5", "SIGNOFF_VREFN": "0.3", "SIGNOFF_VCM": "0.9", "SIGNOFF_FCLK": "16e6"}
+    text = join_charge.deck(Run(environ))
+    options = dict(word.split("=") for line in text.splitlines() if line.startswith(".options") for word in line.split()[1:])
+    assert float(options["reltol"]) <= 1e-4 and float(options["chgtol"]) <= 1e-16
+    assert text.index(".options") < text.index(".tran")

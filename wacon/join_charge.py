@@ -41,6 +41,9 @@ def charge_amplifier(side, node, reset, reference="vcm"):
 
 
 RESET_MODEL = ".model feedback_reset sw vt={vdd/2} vh=0.01 ron=1k roff=1e15"
+# The default charge tolerance of 10 fC and reltol of 1e-3 let the sampler's turn-off err by tenths
+# of a femtocoulomb, as large as the row. These agree with reltol 1e-5, trtol 1 within 0.005 fC.
+TOLERANCES = ".options reltol=1e-4 chgtol=1e-17"
 
 
 def charge_reads(name, side, begin, end):
@@ -74,7 +77,7 @@ def deck(run):
              "* ideal, so that the bench adds no junction or channel charge of its own to the top plates",
              *(f"sq{side} xadc.top{side} q{side} probe 0 bench_switch" for side in "pn"),
              ".model bench_switch sw vt={vdd/2} vh=0.01 ron=100 roff=1e15",
-             f".tran 0.1n {POINTS * FRAME:.6g}"]
+             TOLERANCES, f".tran 0.1n {POINTS * FRAME:.6g}"]
     for index, (begin, end) in enumerate(windows):
         cards += charge_reads(f"p{index}", "p", begin, end) + charge_reads(f"n{index}", "n", begin, end)
     return "\n".join(cards + [".end", ""])
