@@ -3,8 +3,6 @@
 .subckt wl_sampler vin vout sample vdda vss
 
 * sample inverse, the gate drive of the pull-down
-* w=2 and 4: with 0.84 and 1.68 the slow edge at slow_cold left the turn-off to the input level and
-* the sampled charge bowed by 0.26 fC (join_charge); a sharp sampleb keeps it near 0.1 fC
 xinvp sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -17,14 +15,15 @@ xlatep holdb sampled vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xlaten holdb sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * main switch
-* w=6 gives at most 234 ohm over vin = 0.3 to 1.5 V at the three corners (typical, 1.5 V), inside
-* 300 ohm; less width leaves less channel charge on the top plate at turn-off
+* w=6 gives at most 259 ohm over vin = 0.3 to 1.5 V, the worst being fast_hot on a 1.62 V supply at
+* 1.5 V; less width leaves less channel charge on the top plate at turn-off
 * two fingers with the top plate on the shared middle drain: a third of the junction of one finger
 xswitch vout gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 
 * boost capacitor, top plate (c0) on the boosted node
-* 10 x 10 um is about 206 fF, near 22 times the switch gate of about 9.5 fF
-xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 12 x 12 um is about 300 fF against some 30 fF on the gate node. At 10 x 10 um the gate of a fast,
+* hot switch on a 1.62 V supply rose only 1.22 V above vin and the switch reached 312 ohm.
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * recharge in hold
 xcharge top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,15 +31,17 @@ xcharge top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xbottom bottom holdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gate pull-down, cascode on vdda keeps |vgd| of the lower device within vdd
-* w=10 makes the gate fall in well under 100 ps; at w=2 the slow edge cost 15 dB of sfdr, and at
-* w=5 the sampled charge bowed by 0.89 fC at slow_cold (join_charge)
+* w=10 makes the gate fall in well under 100 ps; at w=2 the slow edge cost 15 dB of sfdr
 * two fingers with the gate node on the shared middle drain, the least junction on the boosted node
 xcascode gate vdda pull vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 xpull pull sampleb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * boost in track
 xtop gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At turn-off the boost capacitor falls with the gate and its bottom plate draws charge from vin
+* through xinput while the switch still conducts, an amount that grows with vin. Long and narrow
+* keeps that small: at w=1 l=0.15 the sampled charge bowed by 0.19 fC at typical (join_charge).
+xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * control of the top switch
 * once the gate is up, xfollow holds control on the bottom plate so that |vgs| of xtop stays at vdd
