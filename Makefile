@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review cosim lint synth clean FORCE
+.PHONY: all build converter test signoff review crossings mismatch-spread cosim lint synth clean FORCE
 
 all: build
 
@@ -43,6 +43,49 @@ review:
 	for corner in typical slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) dac_steps join_charge --corner $$corner --out build/review/$$corner -j $(JOBS) || exit 1; \
 	done
+
+# shortest bench of each block at the crossings of the supply, temperature and process ranges
+# The converter runs at one crossing only, fast_hot on the low supply, where the sampler's
+# on-resistance and the DAC range are tightest.
+REVIEW_CONFIG := benches/review.toml
+REVIEW_JOBS ?= 3
+slow_cold_1v98 := --corner slow_cold --at vdd=1.98
+fast_hot_1v62 := --corner fast_hot --at vdd=1.62
+ss_passives_low := --corner ss_passives_low
+ff_passives_high := --corner ff_passives_high
+CROSSINGS := slow_cold_1v98 fast_hot_1v62 ss_passives_low ff_passives_high
+CROSSING_BENCHES := comparator comparator_noise sampler dac_steps join_charge
+CROSSING_RUNS := build/crossings/fast_hot_1v62/converter.status \
+                 $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).status))
+
+crossings:
+	rm -f $(CROSSING_RUNS)
+	$(MAKE) -j $(REVIEW_JOBS) $(CROSSING_RUNS)
+	@for status in $(CROSSING_RUNS); do \
+	    run=$${status%.status}; \
+	    echo "$${run#build/crossings/}: signoff exit status $$(cat $$status)"; \
+	    sed 's/^/    /' $$run.log; \
+	done > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+	@failed=0; for status in $(CROSSING_RUNS); do \
+	    [ "$$(cat $$status)" = 0 ] || { echo "not passed: $${status%.status}"; failed=1; }; \
+	done; exit $$failed
+
+# the status is kept rather than returned, so that one failed run leaves the others running
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	signoff sim $(REVIEW_CONFIG) $(*F) $($(*D)) --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	    echo $$? > $@
+
+# converter at typical on fixed mismatch seeds, one line a seed
+SPREAD_SAMPLES ?= 10
+
+mismatch-spread:
+	signoff sim $(CONFIG) converter --corner typical --samples $(SPREAD_SAMPLES) -j $(REVIEW_JOBS) \
+	    --out build/mismatch-spread > build/mismatch-spread.log 2>&1; echo $$? > build/mismatch-spread.status
+	@cat build/mismatch-spread.log
+	python3 -m wacon.spread build/mismatch-spread/spec/converter | tee build/mismatch-spread/spread.txt
+	@[ "$$(cat build/mismatch-spread.status)" = 0 ]
 
 
 cosim: $(COSIM_DIR)/wl_sar_cosim.so

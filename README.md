@@ -72,7 +72,26 @@ bench (code_error_typical, code_error, power, dac_range) were met at typical whe
 was run on a clean clone of commit 7ddcc91.
 
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
-are make targets (`make review` runs the ladder and sampled-charge benches at every corner).
+are make targets:
+
+| Target | Runs | Output |
+|---|---|---|
+| `make review` | the ladder and sampled-charge benches at the three corners | build/review/ |
+| `make crossings` | comparator, comparator_noise, sampler, dac_steps and join_charge at the four crossings below, and the converter at fast_hot on 1.62 V | build/crossings/summary.txt |
+| `make mismatch-spread` | the converter at typical for ten fixed seeds (`SPREAD_SAMPLES=N` for another count) | build/mismatch-spread/spread.txt |
+
+The crossings are the corners that the supply, temperature and process ranges allow beyond the
+three of CI: slow_cold at 1.98 V, fast_hot at 1.62 V, and the two corners of benches/review.toml
+whose passives move against the transistors (ss_passives_low at ss, 1.62 V, -40 C with resistors
+and capacitors low, and ff_passives_high at ff, 1.98 V, 125 C with them high). Rows that fix a
+temperature (comparator_delay, comparator_noise) keep it at every crossing, and rows that the
+specification sets at typical alone (code_error_typical, power, sampler_sfdr_stretch) are judged
+at the crossings as well, which is stricter. Each run has its own folder under build/crossings/,
+and the summary holds every figure and row verdict that signoff printed, with signoff's exit
+status for the run. The target ends with an error when any run failed or missed a row, and so
+does `make mismatch-spread`, for as long as the converter prints no `model_error_lsb`. The
+mismatch run also converts the nominal typical corner once, for the rows without samples.
+`REVIEW_JOBS` (3 by default) sets how many simulations run at once.
 
 ## Tools
 
