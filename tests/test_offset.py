@@ -75,7 +75,7 @@ def test_samples_are_read_seed_by_seed(tmp_path):
     write_samples(tmp_path, "fast_hot", [3.5, -1.25, 8])
     found = spread.sample_values(tmp_path, "offset", "offset_mv", "fast_hot", 3)
     assert found == [(1, 3.5), (2, -1.25), (3, 8.0)]
-    text = spread.table("offset_mv", "mV", {"fast_hot": found})
+    text = spread.corner_table("offset_mv", "mV", {"fast_hot": found})
     assert f"| sigma | {statistics.stdev([3.5, -1.25, 8]):.3f} |" in text
     assert "| 2 | -1.250 |" in text
 
@@ -84,7 +84,7 @@ def test_missing_sample_fails(tmp_path):
     write_samples(tmp_path, "slow_cold", [1.0, 2.0])
     with pytest.raises(spread.SpreadError, match="sample_3"):
         spread.sample_values(tmp_path, "offset", "offset_mv", "slow_cold", 3)
-    assert spread.main([str(tmp_path), "offset", "offset_mv", "--corners", "slow_cold", "--samples", "3"]) == 1
+    assert spread.main(["corners", str(tmp_path), "offset", "offset_mv", "--corners", "slow_cold", "--samples", "3"]) == 1
 
 
 @pytest.mark.parametrize("value", ["abc", "nan", "1.5.2", ""])

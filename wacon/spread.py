@@ -1,35 +1,35 @@
-"""Spread of one figure over the mismatch samples of a signoff sim run, corner by corner."""
+"""Figures of a command bench over the mismatch samples of a signoff sim run."""
 
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
 
-from .ngspice import NUMBER
+from . import ngspice
+
+SAMPLE = re.compile(r"_sample_(\d+)$")
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.I | re.M)
+CONVERTER_FIGURES = ["code_error_lsb", "dac_range_v", "offset_mv", "offset_conversion_mv"]
 
 
-class SpreadError(Exception):
+class SpreadError(ngspice.SimulationError):
     pass
 
 
-def read_figure(log, name):
-    """The last value printed as 'name = number' in a command bench's log."""
+def read_figures(log, names):
+    """The last value printed under each name in a command bench's log."""
     log = Path(log)
     if not log.is_file():
         raise SpreadError(f"{log}: no such file")
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
-    found = None
-    for line in log.read_text(errors="replace").splitlines():
-        match = pattern.match(line)
-        if match:
-            found = match[1]
-    if found is None:
-        raise SpreadError(f"{log}: no value for {name}")
-    if not re.fullmatch(NUMBER, found) or not math.isfinite(float(found)):
-        raise SpreadError(f"{log}: {name} = {found} is not a number")
-    return float(found)
+    try:
+        return ngspice.need(ngspice.values(log.read_text(errors="replace")), names, log)
+    except ngspice.SimulationError as error:
+        raise SpreadError(str(error)) from None
+
+
+def read_figure(log, name):
+    return read_figures(log, [name])[0]
 
 
 def sample_values(folder, bench, name, corner, samples):
@@ -42,12 +42,12 @@ def summary(values):
     """Mean, standard deviation (n - 1), least and greatest of the values."""
     if len(values) < 2:
         raise SpreadError(f"a spread needs two or more values, not {len(values)}")
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not all(isinstance(value, (int, float)) and value == value and abs(value) != float("inf") for value in values):
         raise SpreadError("a value is not a finite number")
     return {"mean": statistics.fmean(values), "sigma": statistics.stdev(values), "min": min(values), "max": max(values)}
 
 
-def table(name, unit, corners):
+def corner_table(name, unit, corners):
     """Markdown tables of the summary and of every sample, one column a corner."""
     figures = {corner: summary([value for _, value in values]) for corner, values in corners.items()}
     lines = [f"| {name} ({unit}) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
@@ -60,18 +60,57 @@ def table(name, unit, corners):
     return "\n".join(lines) + "\n"
 
 
+def samples(folder):
+    """(sample, run folder) of every mismatch run under a bench's folder, in sample order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SpreadError(f"{folder}: no such folder")
+    found = sorted((int(match[1]), path) for path in folder.iterdir() if path.is_dir() and (match := SAMPLE.search(path.name)))
+    if not found:
+        raise SpreadError(f"{folder}: no mismatch sample")
+    return found
+
+
+def read_sample(run, names):
+    """(seed, figures in the order of names) of one run folder."""
+    header, log = run / "header.spice", run / "command.log"
+    for path in (header, log):
+        if not path.is_file():
+            raise SpreadError(f"{path}: no such file")
+    seeds = SEED.findall(header.read_text(errors="replace"))
+    if len(seeds) != 1:
+        raise SpreadError(f"{header}: {len(seeds)} seed options")
+    return int(seeds[0]), read_figures(log, names)
+
+
+def sample_table(folder, names=CONVERTER_FIGURES):
+    """One line a mismatch sample: its number, its seed and the named figures."""
+    lines = ["sample  seed  " + "  ".join(names)]
+    for sample, run in samples(folder):
+        seed, values = read_sample(run, names)
+        lines.append(f"{sample:6d}  {seed:4d}  " + "  ".join(f"{value:>{len(name)}.4f}" for name, value in zip(names, values)))
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the --out folder of signoff sim")
-    parser.add_argument("bench")
-    parser.add_argument("figure")
-    parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--unit", default="mV")
+    views = parser.add_subparsers(dest="view", required=True)
+    corners = views.add_parser("corners", help="mean, sigma, least and greatest of one figure at each corner")
+    corners.add_argument("folder", help="the --out folder of signoff sim")
+    corners.add_argument("bench")
+    corners.add_argument("figure")
+    corners.add_argument("--corners", nargs="+", required=True)
+    corners.add_argument("--samples", type=int, required=True)
+    corners.add_argument("--unit", default="mV")
+    table = views.add_parser("samples", help="the converter's figures, one line a sample")
+    table.add_argument("folder", help="the bench's folder under spec/ of a signoff sim run")
     args = parser.parse_args(argv)
     try:
-        corners = {corner: sample_values(args.folder, args.bench, args.figure, corner, args.samples) for corner in args.corners}
-        print(table(args.figure, args.unit, corners), end="")
+        if args.view == "corners":
+            found = {corner: sample_values(args.folder, args.bench, args.figure, corner, args.samples) for corner in args.corners}
+            print(corner_table(args.figure, args.unit, found), end="")
+        else:
+            print(sample_table(args.folder))
     except SpreadError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
