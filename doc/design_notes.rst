@@ -25,11 +25,20 @@ Output capacitance at its floor
    A 3.5 um square MIM gave 25.4 fF on each preamplifier output at fast_hot (capacitors low). It is
    now 3.8 um square, 29.5 fF at fast_hot.
 
-Offset larger than planned
-   The input pair (1.5 um by 0.25 um) gives about 13 mV rms of input offset over 30 seeds of the
-   preamplifier alone, against a few mV in the plan. A larger pair would break the 8 fF input
-   capacitance. The offset is calibrated out, but it takes range from the DAC (see
-   ``converter.dac_range_v``). This is open.
+Offset from the input pair
+   The first input pair (``nfet_01v8_lvt`` 1.5 um by 0.25 um) gave 12.4 mV rms of offset at the
+   core's first decision over 30 fixed seeds at slow_cold and fast_hot (``make offset-spread``).
+   The offset is calibrated out of the codes, but the DAC range pays for it, and at three sigma
+   the range at fast_hot fell to 1.111 V, under the 1.112 V row. The kit's matching figure for the
+   lvt device predicts 12.6 mV for that area. The pair is now 3.5 um by 0.8 um, about 26 fF of
+   input capacitance a side, which the plan allows because the preamplifier joins after sampling.
+
+Latch offset after the pair was enlarged
+   With the larger pair the latch's first stage (1 um by 0.15 um) added 2.0 mV rms referred to the
+   input, about twice what its mismatch over the preamplifier's gain of 11 predicts, and a third of
+   the total. At 2 um by 0.3 um it adds 0.64 mV. The core's offset is now 4.71 mV rms at slow_cold
+   and 4.88 mV at fast_hot, the worst delay rose from 0.75 ns to 0.84 ns, and the core's gain fell
+   from 0.970 to 0.940 at fast_hot with the span unchanged.
 
 Sampler
 -------
@@ -40,8 +49,11 @@ Slow gate fall
    is now 10 um wide, about 90 dB.
 
 On-resistance at fast_hot
-   A 5 um switch reached 316 ohm at vin = 1.5 V at fast_hot. It is now 7 um, at most 221 ohm at any
-   corner, and the boost capacitor grew to keep its ratio to the gate.
+   A 5 um switch reached 316 ohm at vin = 1.5 V at fast_hot. It grew to 7 um, and later went back
+   to 6 um in two fingers for the sampled charge. At fast_hot on a 1.62 V supply, a crossing of the
+   ranges that CI does not run, the 10 um boost capacitor lifted the gate only 1.22 V above vin and
+   the switch reached 312 ohm. The boost capacitor is now 12 um square, and the worst on-resistance
+   over the three corners and the four crossings is 259 ohm (a deck outside the project).
 
 Input pulled down at the sampling instant
    The bottom-plate switch shared sampleb with the gate pull-down, so it grounded the boost
@@ -99,6 +111,33 @@ Sampled charge bowed by the sampler's turn-off
    depends on that edge. In a sweep of the same deck, pull-downs of 8 and 12 um with the wide
    inverter gave 0.21 and 0.18 fC at slow_cold, and the narrow inverter with 10 um gave 0.26 fC.
    The sampler's SFDR fell from 96.6 dB to 89.7 dB (bench ``sampler``, typical).
+
+   These three attempts were read with ngspice's default tolerances, and the figures above are
+   not the circuit's. See the next two entries.
+
+Sampled charge misread at the default tolerances
+   At the default reltol (1e-3) and chgtol (10 fC), ngspice let the sampler's turn-off err by tenths
+   of a femtocoulomb, as much as the 0.15 fC row. At slow_cold on a 1.98 V supply the same circuit
+   read 0.352 fC with the defaults, 0.200 fC at reltol 1e-4 and 0.189 to 0.192 fC at every tighter
+   setting tried. The ``join_charge`` deck now runs at reltol 1e-4 and chgtol 1e-17, which agrees
+   with reltol 1e-5 and trtol 1 within 0.005 fC. Read this way, the sampler of attempt 3 bowed by
+   0.191 / 0.211 / 0.190 fC at typical / slow_cold / fast_hot and missed the row at every corner,
+   and the sweeps of the pull-down and its inverter recorded above were mostly numerical.
+
+Sampled charge drawn through the bootstrap input device
+   At turn-off the boost capacitor falls with the gate, and its bottom plate draws charge from vin
+   through the bootstrap input device while the switch still conducts, an amount that grows with
+   vin. Narrower switches, a wider pull-down and an isolating pmos each left 0.15 to 0.20 fC at
+   typical. A long, narrow input device limits it (0.42 um by 0.15, 0.3, 0.6 and 1 um gave 0.145,
+   0.130, 0.115 and 0.109 fC), and 0.42 um by 1 um is used. The row is met at every corner
+   (0.109 / 0.126 / 0.094 fC), and the sampler's SFDR rose from 89.7 dB to about 109 dB at typical.
+
+Park switches leaking at fast and hot on a low supply
+   At ff, 125 C on a 1.62 V supply the lvt pmos of each park switch, off with its gate at vddd,
+   leaked 27 nA from the joined top plate to vcm during hold, and the sampled charge bowed by
+   0.222 fC against the 0.15 fC row. A standard pmos of the same size leaks 16 pA. The park pmos
+   devices are now ``pfet_01v8``, and the crossing reads 0.073 fC. The lvt nmos still parks at
+   slow_cold. Row ``join_charge_fast_low_supply`` holds the case.
 
 Supply branch at a clock edge
    The first conversion decks stopped at the falling clock edge in cycle 0 of the third frame with
