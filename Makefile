@@ -14,19 +14,22 @@ PARAMS := $(foreach j,$(shell seq $(words $(WEIGHTS))),-GWEIGHT$(j)=$(word $(j),
           $(if $(OFFSET),-GOFFSET=$(OFFSET))
 
 CONFIG := signoff/wacon_ladder.toml
+DAC_CONFIG := signoff/wl_dac.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT := build/layout/wl_dac.gds
 JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim lint synth clean FORCE
+.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim lint synth layout layout-png clean FORCE
 
 all: build
 
-# rtl checks and one library built from source with radix-1.8 weights
-build: lint synth
+# rtl checks, the drawn array and one library built from source with radix-1.8 weights
+build: lint synth layout
 	$(MAKE) cosim COSIM_DIR=build/cosim WEIGHTS="$(NOMINAL_WEIGHTS)" OFFSET=$(NOMINAL_OFFSET)
 
-converter:
+converter: layout
 	signoff sim $(CONFIG) converter --corner typical --samples 0 --out build/converter
 
 test: build
@@ -36,10 +39,11 @@ test: build
 signoff:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+	signoff run $(DAC_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # design-review runs that CI does not repeat, at the three corners
-review:
+review: layout
 	for corner in typical slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) dac_steps join_charge --corner $$corner --out build/review/$$corner -j $(JOBS) || exit 1; \
 	done
@@ -58,7 +62,7 @@ CROSSING_BENCHES := comparator comparator_noise sampler dac_steps join_charge
 CROSSING_RUNS := build/crossings/fast_hot_1v62/converter.status \
                  $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).status))
 
-crossings:
+crossings: layout
 	rm -f $(CROSSING_RUNS)
 	$(MAKE) -j $(REVIEW_JOBS) $(CROSSING_RUNS)
 	@for status in $(CROSSING_RUNS); do \
@@ -80,7 +84,7 @@ build/crossings/%.status:
 # converter at typical on fixed mismatch seeds, one line a seed
 SPREAD_SAMPLES ?= 10
 
-mismatch-spread:
+mismatch-spread: layout
 	signoff sim $(CONFIG) converter --corner typical --samples $(SPREAD_SAMPLES) -j $(REVIEW_JOBS) \
 	    --out build/mismatch-spread > build/mismatch-spread.log 2>&1; echo $$? > build/mismatch-spread.status
 	@cat build/mismatch-spread.log
@@ -91,7 +95,7 @@ mismatch-spread:
 OFFSET_OUT ?= build/offset-spread
 OFFSET_SAMPLES ?= 30
 
-offset-spread:
+offset-spread: layout
 	signoff sim $(REVIEW_CONFIG) offset --corner slow_cold,fast_hot \
 	    --samples $(OFFSET_SAMPLES) -j $(REVIEW_JOBS) --out $(OFFSET_OUT)
 	python3 -m wacon.spread corners $(OFFSET_OUT) offset offset_mv --corners slow_cold fast_hot \
@@ -120,6 +124,15 @@ lint:
 synth:
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -p "read_slang rtl/wl_sar.sv; synth -top wl_sar; check -assert"
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/wl_dac.py layout/wl_dac_devices.py
+	$(PYTHON_EXE) -m layout.wl_dac $@
+
+# doc/wl_dac_layout.png is made by this target and committed
+layout-png:
+	$(PYTHON_EXE) -m layout.wl_dac_png doc/wl_dac_layout.png
 
 clean:
 	rm -rf build

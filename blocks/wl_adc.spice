@@ -9,6 +9,9 @@
 * samplers and ladder
 xsp vinp topp track vdda vss wl_sampler
 xsn vinn topn track vdda vss wl_sampler
+* top-plate runs from the array to the samplers and join switches
+cwtp topp vss 3f
+cwtn topn vss 3f
 xdac topp topn
 + dpa11 dpa10 dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpa1
 + dpb11 dpb10 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dpb1

@@ -29,7 +29,7 @@ xbp9 p9 p10 vss wl_dac_bridge
 xbp10 p10 p11 vss wl_dac_bridge
 xtp1 p11 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xtp2 p11 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* trims the end to beta - 1 shunts with node 11's own parasitic, so the last radix stays near 1.88
+* trims the end to beta - 1 shunts with node 11's own parasitic, so the last radix stays near 1.87
 xtp3 p11 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrp2 p2 rst vcm vss wl_dac_reset
 xrp3 p3 rst vcm vss wl_dac_reset
@@ -77,10 +77,6 @@ xrn8 n8 rst vcm vss wl_dac_reset
 xrn9 n9 rst vcm vss wl_dac_reset
 xrn10 n10 rst vcm vss wl_dac_reset
 xrn11 n11 rst vcm vss wl_dac_reset
-
-* top plate runs to the samplers and the join switches
-cwtp topp vss 6f
-cwtn topn vss 6f
 .ends
 
 .subckt wl_dac_shunt node ina inb vrefp vrefn vss
@@ -89,9 +85,6 @@ xca node a sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcb node b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xda ina a vrefp vrefn vss wl_driver
 xdb inb b vrefp vrefn vss wl_driver
-* bottom plate to substrate and the run to the driver row, estimate
-cwa a vss 5f
-cwb b vss 5f
 .ends
 
 .subckt wl_dac_bridge near far vss
@@ -101,8 +94,7 @@ xc2 near far sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xc3 near far sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xc4 near far sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xc5 near far sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* bottom plates face the node further from the top, 2 fF each to substrate, plus 3 fF of wire
-cbp far vss 13f
+* bottom plates face the node further from the top
 .ends
 
 .subckt wl_dac_reset node rst vcm vss

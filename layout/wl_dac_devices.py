@@ -1,11 +1,3 @@
-"""The two device cells of the drawn DAC array, drawn as klayout.db shapes on sky130A's GDS layers.
-
-wl_dac_driver is blocks/wl_driver.spice: a bottom-plate inverter from vrefn to vrefp, its n-well on
-vrefp and the substrate tapped to vss. wl_dac_reset_pair is two nfet_01v8_lvt switches that reset a
-pair of inner ladder nodes to vcm. Coordinates are in um in each cell's own frame, origin at the
-lower-left corner of its footprint; inside the module they are integer nanometres (dbu 0.001).
-"""
-
 import klayout.db as db
 
 DBU = 0.001
@@ -32,7 +24,7 @@ LAYERS = {
     "met2_label": (69, 5),
 }
 
-# --- rules used below, nm ------------------------------------------------------------------------
+# rules used below, nm
 CONTACT = 170          # licon and mcon squares
 VIA = 150              # via1 square
 GATE_L = 150
@@ -110,7 +102,7 @@ class _Pen:
         self.contact_row("mcon", x1 + 120, x2 - 120, y, MCON_PITCH)
 
 
-# --- wl_dac_driver ---------------------------------------------------------------------------------
+# wl_dac_driver
 # The footprint is DRIVER_WIDTH by DRIVER_HEIGHT. The three rails and the n-well run on past both
 # sides by half the gap of the array's pitch, so that neighbours at DRIVER_PITCH join into one rail
 # and one well; nothing else leaves the footprint.
@@ -201,7 +193,7 @@ def draw_driver(layout):
     return pen.cell
 
 
-# --- wl_dac_reset_pair -----------------------------------------------------------------------------
+# wl_dac_reset_pair
 # Two lvt nmos side by side, drains outward: node_p's on the left, node_n's on the right. Their
 # gates meet in a poly bar above the diffusions; their sources meet in an li bar below them. The
 # substrate tap runs along the bottom. Every shape lies inside RESET_WIDTH by RESET_HEIGHT.
