@@ -37,20 +37,22 @@ LAYER = {
 # the gap after each node block is wider, so that the n node's riser keeps clear of the p ladder
 LANE = 4000
 WIDE = [0] + list(range(1, 32, 3))
-# extra gap under each row: 4 um between the rows of a block, which cuts the coupling of the n
-# rows to the p rows and keeps the row pitch even, and 6 um under the last row of shunts, which
-# carries the n node's second join
-FACE = 2000
-BOTTOM = 4000
-EXTRA_BELOW = {1: FACE, 2: FACE, 3: FACE, 4: FACE, 5: BOTTOM}
+# extra gap under the rows of a block, which cuts the coupling of the n rows to the p rows: 1.5 um
+# under rows 0, 2 and 3 but none between the two p bridge rows, the only spacing that keeps the
+# two ladders' centroids together both in the node blocks and in the single columns at the ends;
+# and 6 um under the last row of shunts, which carries the n node's second join
+EXTRA_BELOW = {1: 1500, 3: 1500, 4: 1500, 5: 4000}
+# and 1 um more between the columns of a block, which keeps the shunt lines clear of the other
+# ladder's plates
+INNER = 1000
 TRIM = 4000
 PLATE = 140        # met3 past capm
 PATCH = 500        # met4 patch inset from capm
 TAB = 600          # met3 tab into a gap; 1.34 um must stay to the next capm
 STRIP3 = 3000      # met3 join between units of one bottom net
 STRIP4 = 1500      # met4 join between top plates
-EXIT = 600
-RISER = 500
+EXIT = 400
+RISER = 300
 
 
 class Array:
@@ -59,7 +61,7 @@ class Array:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell("wl_dac")
         self.units = {}
-        self.unit_cell = self._unit_cell()
+        self.unit_cells = {}
 
     # drawing primitives, nm
     def box(self, layer, x1, y1, x2, y2):
@@ -90,15 +92,18 @@ class Array:
         self.square("met2", x, y, 350)
 
     # one unit: capm with its contact array, the met3 bottom plate and a met4 patch on top
-    def _unit_cell(self):
-        cell = self.layout.create_cell("wl_dac_unit")
+    def unit_cell(self, inset):
+        if inset in self.unit_cells:
+            return self.unit_cells[inset]
+        cell = self.layout.create_cell(f"wl_dac_unit_{inset}")
+        self.unit_cells[inset] = cell
 
         def put(layer, x1, y1, x2, y2):
             cell.shapes(self.layout.layer(*LAYER[layer])).insert(db.Box(x1, y1, x2, y2))
 
         put("capm", 0, 0, UNIT, UNIT)
         put("met3", -PLATE, -PLATE, UNIT + PLATE, UNIT + PLATE)
-        put("met4", PATCH, PATCH, UNIT - PATCH, UNIT - PATCH)
+        put("met4", inset, inset, UNIT - inset, UNIT - inset)
         for i in range(6):
             for j in range(6):
                 x = 2250 + 800 * i
@@ -107,7 +112,8 @@ class Array:
         return cell
 
     def column_x(self, column):
-        return column * PITCH + LANE * sum(1 for edge in WIDE if edge < column)
+        inner = sum(1 for block in BLOCKS for edge in (self.base(block), self.base(block) + 1) if edge < column)
+        return column * PITCH + LANE * sum(1 for edge in WIDE if edge < column) + INNER * inner
 
     def origin(self, column, row):
         extra = sum(gap for below, gap in EXTRA_BELOW.items() if below >= row)
@@ -115,7 +121,7 @@ class Array:
 
     def unit(self, column, row, role):
         x, y = self.origin(column, row)
-        self.top.insert(db.CellInstArray(self.unit_cell.cell_index(), db.Trans(x, y)))
+        self.top.insert(db.CellInstArray(self.unit_cell(PATCH).cell_index(), db.Trans(x, y)))
         self.units[column, row] = role
 
     def join3(self, a, b, width=STRIP3):
@@ -347,10 +353,11 @@ class Floorplan(Array):
     def shunt_lines(self, block):
         """The four bottom plates of a block down to their drivers."""
         unit = lambda x, y: self.local(block, x, y)
-        left = self.origin(*unit(1, 3))[0]
+        p_left = self.origin(*unit(1, 3))[0]
+        n_left = self.origin(*unit(2, 3))[0]
         lines = []
-        for (x, y), line_x in (((1, 3), left - 1000), ((1, 4), left - 350),
-                               ((2, 3), left + PITCH - 1000), ((2, 4), left + PITCH - 350)):
+        for (x, y), line_x in (((1, 3), p_left - 1000), ((1, 4), p_left - 350),
+                               ((2, 3), n_left - 1000), ((2, 4), n_left - 350)):
             tx, ty = self.tab(*unit(x, y), "left", offset=-2500)
             self.via2(tx, ty)
             self.wire("met2", [(tx, ty), (line_x, ty)], 300)
