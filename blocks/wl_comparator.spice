@@ -6,10 +6,11 @@ xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
 
 * preamplifier
-* The input pair sets almost all of the offset, which the DAC range pays for. Its area is
-* as large as the input capacitance allows (about 26 fF a side with the gain's Miller share).
-xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2.8 um2 for about 4.5 mV rms, lvt keeps the tail out of triode at slow_cold
-xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xm1
+* The input pair sets almost all of the offset, which the DAC range pays for. Its input
+* capacitance (about 50 fF a side with the gain's Miller share) joins the top plate only after
+* sampling, so it divides the signal and the steps alike and costs no range.
+xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 5.6 um2 for about 3.2 mV rms, lvt keeps the tail out of triode at slow_cold
+xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ same as xm1
 xrl1 vdda pre_n vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 96 kohm, the 0.95 V drop sets the gain near 10
 xrl2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
 xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ sets the noise bandwidth, 29 fF on the node at the low cap corner

@@ -34,7 +34,8 @@ LAYER = {
     "via": (68, 44),
 }
 
-# the gap after each node block is wider, so that the n node's riser keeps clear of the p ladder
+# the gap after the ring's first column and after each node block's last column is 4 um wider,
+# so that the n node's riser keeps clear of the p ladder
 LANE = 4000
 WIDE = [0] + list(range(1, 32, 3))
 # extra gap under the rows of a block, which cuts the coupling of the n rows to the p rows: 1.5 um
@@ -229,9 +230,7 @@ class Floorplan(Array):
         for a, b in zip(path, path[1:]):
             self.short(a, b)
         self.short((1, 5), (1, 6))
-        for row in (2, 3):
-            self.join3((COLUMNS - 2, row), (COLUMNS - 1, row))
-        for row in (1, 4):
+        for row in range(1, 5):
             self.join3((COLUMNS - 2, row), (COLUMNS - 1, row))
 
         # ring to the vss bus at the right end
@@ -280,7 +279,7 @@ class Floorplan(Array):
         self.join4(unit(1, 3), unit(1, 4))
         self.join4(unit(2, 3), unit(2, 4))
 
-        # p node: bridge plates to the shunt tops through the reset slot
+        # p node: bridge plates to the shunt tops through the free slot
         sx, sy = self.origin(*unit(1, 2))
         self.box("met3", sx + 500, sy + 6000, sx + 4500, self.origin(*unit(1, 1))[1])
         self.via3(sx + 2500, sy + 6500)
