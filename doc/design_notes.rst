@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first schematics were brought up, with its cause and the fix
-that is now in the design. Figures name the bench that showed them. All of them come from schematic
-simulations.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is
+now in the design. Figures name the bench that showed them. They come from schematic simulations,
+except in the section on the drawn array, whose figures come from the extracted array.
 
 Comparator
 ----------
@@ -39,6 +39,16 @@ Latch offset after the pair was enlarged
    the total. At 2 um by 0.3 um it adds 0.64 mV. The core's offset is now 4.71 mV rms at slow_cold
    and 4.88 mV at fast_hot, the worst delay rose from 0.75 ns to 0.84 ns, and the core's gain fell
    from 0.970 to 0.940 at fast_hot with the span unchanged.
+
+Offset of a mismatch sample against the extracted range
+   On the extracted array the range has about 10 mV to spare at typical, and mismatch sample 2
+   drew 15.7 mV of offset with the 3.5 um by 0.8 um pair, so its range was 1.1082 V, under the
+   1.112 V row (``.ci/run`` on a clean clone of commit a3ac743). The pair is now 5.6 um by 1 um:
+   the same sample draws 11.6 mV and its range is 1.1123 V, and samples 1 and 3 went from 9.9 and
+   -5.6 mV to 7.0 and -4.2 mV (``signoff sim signoff/wacon_ladder.toml converter --corner typical
+   --samples 3``). The worst delay is 0.854 ns (slow_cold, 125 C), the noise estimate 0.245 mV
+   (fast_hot) and the sampled charge 0.126 fC (slow_cold), from the same command for comparator,
+   comparator_noise and join_charge at the three corners.
 
 Sampler
 -------
@@ -149,6 +159,64 @@ Logic outputs scaled by a behavioural source
    The first logic include scaled each 0/1 bridge output by the digital supply through a B source.
    The conversion stalled on one of those sources, so the bridges now drive the outputs at the
    supply parameter directly.
+
+Drawn array
+-----------
+
+The figures in this section come from ``signoff run signoff/wl_dac.toml`` (bench ``dac_steps``,
+the extracted array alone) and ``signoff sim signoff/wacon_ladder.toml converter`` on the version
+of ``layout/wl_dac.py`` that each entry names. Loads are read from the extracted netlist with
+``python3 -m wacon.parasitics``; a coupling to the other ladder counts twice, because the two
+ladders move apart.
+
+Range lost to a spread-out array (first attempt)
+   The first drawing placed every node in fifteen tiles along a 700 um strip, three rows of units
+   with exact centroids per tile. Every inner node carried about 20 fF to vss and 3.2 fF to the
+   other ladder's node, against 13 fF in the schematic's estimate, and each top plate 8 fF to vss
+   and 1.4 fF to the other. The converter's range fell to 1.1053 V at typical and 1.0938 V at
+   fast_hot, under the 1.112 V row, and the largest ratio of neighbouring steps reached 1.928 at
+   fast_hot. The fix is the present floorplan: one block of 3 by 5 units a node, so that a node's
+   wiring stays within its block and the next.
+
+Coupling between the ladders (second attempt)
+   In the first block floorplan, with 2 um between all units, the n node's join of its two groups
+   ran on metal5 in the gap between two blocks, beside the p units of both, and the reset switches
+   sat in the middle of the block among p plates. Each inner node coupled 4.8 fF to its partner,
+   the span of the steps was 1.0937 V at typical, the common mode of a decision reached 1.31 mV at
+   typical and 1.47 mV at fast_hot, and the ratios spread from 1.834 to 1.929, the low one at the
+   end of the ladder without its trim. The n node's join is now a 0.3 um metal3 riser in the middle
+   of a 6 um gap after each block, the reset switches sit in that gap between the node's own
+   plates, and the 4 um trims are back at the termination (ratios 1.873 to 1.917).
+
+Common mode from the n ladder's extra wiring
+   The n node needs two joins that the p node does not (the riser, and a metal3 run under its last
+   row of shunts), so the n ladder carried about 3 fF more load on each node and on the top plate,
+   and its steps were about 1% smaller than the p ladder's at node 1 and 7% at node 11. The common
+   mode rose to 1.22 to 1.55 mV. A metal3 run of the same length on topp, in the gap between the
+   ring and the top-plate column, balances the top plates (8.0 and 7.1 fF to vss).
+
+Common mode from the shunt lines
+   What remained was odd in the decision: -1.00 mV for a 1 and +0.78 mV for a 0 at node 2 at
+   fast_hot. Both p shunt lines ran down the gap beside the n bridge column, whose bottom plates
+   are the n node, and coupled 0.69 and 0.64 fF into it, so the p driver that moves kicked the n
+   node against its own step. The columns of a block are now 1 um further apart, and the common
+   mode is 0.68 to 0.86 mV over the corners.
+
+Centroids moved by uneven row gaps
+   Wider gaps between the p and n rows of a block put the two ladders' centroids 0.29 um apart,
+   because a node has three units in rows 0 and 1 and four in rows 2 to 4 on each ladder, in
+   different rows. The gaps under rows 0, 2 and 3 are now equal and the gap between the two p
+   bridge rows is left at 2 um, the one choice that keeps the centroids exact in the node blocks
+   and in the single columns at both ends (``tests/test_layout.py``).
+
+Range at fast_hot after balancing
+   With the top plates balanced and 4 um between all rows of a block, the converter's range at
+   fast_hot was 1.1100 V, under the 1.112 V row. The row spacing above, 1 um more between the
+   columns of a block and 0.3 um risers brought it to 1.1130 V at fast_hot and 1.1223 V at
+   typical, 1 mV over the row at fast_hot. Most of the loss against the schematic's 1.149 V is
+   the inner nodes' load (about 21 fF on the p ladder and 25 fF on the n ladder, against 13 fF in
+   the estimate): five bridge bottom plates on every inner node, the n node's two extra joins, and
+   about 3 fF of coupling to the other ladder.
 
 Logic and co-simulation
 -----------------------

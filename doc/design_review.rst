@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and again by a second reading of the plan and the
-specification. Each case below is a failure that was shown by reading and arithmetic on the plan,
-with the fix that the design carries and the run that covers it. The results are from the spec
-table and the bench logs of ``.ci/run`` on a clean clone of commit fc758b9 (``signoff run``, every
-bench at its corners), all schematic simulations; a case that still fails says so.
+specification. The first converter was then reviewed from its netlists and from whole conversions
+at three corners (cases R3.1 to R3.3). Each case below is a failure that was shown by reading,
+arithmetic or simulation, with the fix that the design carries and the run that covers it. A case
+that still fails says so.
+
+Unless an entry says otherwise, its figures come from ``.ci/run`` on a clean clone of commit
+65b1922 (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
+simulated from its extracted layout (capacitance only) and the other blocks are schematics.
+Figures marked schematic come from the spec table of ``.ci/run`` on a clean clone of commit
+fc758b9, before the array was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -20,22 +26,27 @@ bench at its corners), all schematic simulations; a case that still fails says s
      - Full scale at the reference leaves the ladder short of range once parasitics are counted,
        so a full-scale input reads low and the end codes are missing.
      - high
-     - Full scale is +-1.08 V (LSB 2.109 mV). The ladder's parasitics are estimated on the
-       schematic (2 fF of substrate capacitance per bridge bottom plate and 3 fF of wire on each
-       inner node, 6 fF of wire on each top plate).
+     - Full scale is +-1.08 V (LSB 2.109 mV). The ladder's parasitics come from the extracted
+       array; the runs from the array to the samplers and join switches, outside it, are
+       estimated at 3 fF a side in blocks/wl_adc.spice. The extracted loads exceed the plan's
+       inner-node budget of 0.05 unit (see the table of loads below).
      - ``converter`` prints ``dac_range_v`` from the measured steps, gain and offset of its own
        draw; rows ``dac_range`` (every corner) and ``dac_range_mismatch`` (three samples) hold it
-       to 1.112 V. Met: at least 1.149 V over the corners (fast_hot) and 1.128 V over the samples (sample 2).
+       to 1.112 V. Met on the extracted array with little to spare: 1.1129 V at fast_hot, 1.1223 V
+       at typical, 1.1314 V at slow_cold, and 1.1123 V in sample 2, whose offset is 11.6 mV
+       (1.149 V at fast_hot on the schematic with estimated wiring).
    * - DR2
      - One control line for two drivers moves both top plates together, so every decision
        repeats the first.
      - high
      - Four lines (pa, pb, na, nb) per node, one buffer and one driver each.
      - Bench ``dac_steps`` moves every node both ways on the ladder alone. Rows
-       ``dac_common_mode`` (at most 1 mV) and ``dac_step_match`` (at most 1%). Met: common mode
-       at most 0.0077 mV and step match at most 0.011% over the corners. The planted fault
-       ``shared_driver_line`` ties each B driver to the A line and fails ``dac_common_mode``; it
-       was caught in the same run.
+       ``dac_common_mode`` (at most 1 mV) and ``dac_step_match`` (at most 1%). Met on the
+       extracted array: common mode 0.68 to 0.86 mV and step match 0.128 to 0.174% over the
+       corners (0.0077 mV and 0.011% on the schematic; the rise comes from the two ladders'
+       unequal wiring, see the design notes). The planted fault ``shared_driver_line`` ties
+       each B driver to the A line in the schematic; it failed ``dac_common_mode`` on the
+       schematic and now fails LVS against the drawn array (signoff/wl_dac.toml).
    * - DR3
      - A static preamplifier wired to the top plates holds less gate charge at full scale than at
        balance, which bends the transfer by several LSB near full scale.
@@ -54,8 +65,9 @@ bench at its corners), all schematic simulations; a case that still fails says s
      - Every deck of the converter bench has the identical core as its first instance. The
        threshold comes from a bisection in such a deck.
      - ``converter`` prints ``offset_mv`` (bisection) and ``offset_conversion_mv`` (mean over the
-       eight conversions); row ``code_error_mismatch``. Bisection against conversions: 8.72 and 8.72 mV (sample 1), -26.24 and -26.15 mV
-       (sample 2), -4.25 and -4.33 mV (sample 3); ``code_error_mismatch`` met, worst 0.80 LSB.
+       eight conversions); row ``code_error_mismatch``. Bisection against conversions: 7.02 and
+       6.93 mV (sample 1), 11.61 and 11.67 mV (sample 2), -4.21 and -4.08 mV (sample 3);
+       ``code_error_mismatch`` met, worst 0.514 LSB.
    * - DR5
      - With the frame counter reset to cycle 0, the first frame samples with an empty boost
        capacitor and valid publishes reset-state decisions.
@@ -71,7 +83,8 @@ bench at its corners), all schematic simulations; a case that still fails says s
      - Bridge of 5 units; node 11 is trimmed to beta - 1 shunts with a 4 um MIM, so the last ratio
        stays near the others.
      - ``dac_steps`` rows ``dac_radix_low`` (at least 1.85) and ``dac_radix_high`` (at most 1.92).
-       Met: 1.8627 (slow_cold) to 1.8917 (fast_hot). The noise-off DNL comes with the model, which is not built yet.
+       Met on the extracted array: 1.8732 (slow_cold) to 1.9128 (fast_hot). Without the trims
+       the last ratio fell to 1.83. The noise-off DNL comes with the model, which is not built yet.
    * - DR7
      - Quantization budgeted as an ideal quantizer.
      - medium
@@ -83,18 +96,22 @@ bench at its corners), all schematic simulations; a case that still fails says s
      - Eight frames plus two cycles; every input scored on its own valid strobe; raw figures use
        radix-1.8 weights.
      - ``converter`` fails when fewer or more than eight strobes appear
-       (``tests/test_codes.py``). Each of the six converter runs (three corners, three samples) scored eight strobes;
-       the first frame after reset, at -0.972 V (ideal 51.2), gave code 51 in five and 52 in one.
+       (``tests/test_codes.py``). Each of the six converter runs (three corners, three samples)
+       scored eight strobes, and the first frame after reset, at -0.972 V (ideal 51.2), gave code
+       51 in all six.
    * - DR9
      - Preamplifier noise near the 0.5 mV limit with a low gain and a small output load.
      - medium
      - Gain near 10, 30 to 40 fF on each preamplifier output.
-     - Rows ``comparator_noise`` and ``comparator_delay``. Met: noise at most 0.270 mV (fast_hot), delay at most 0.750 ns (slow_cold, 125 C).
+     - Rows ``comparator_noise`` and ``comparator_delay``. Met with the 5.6 by 1 um input pair:
+       noise at most 0.245 mV (fast_hot), delay at most 0.854 ns (slow_cold, 125 C).
    * - DR10
      - Unit count.
      - low
      - 74 units a side plus two 4 um trim capacitors.
-     - The layout script's count, when the array is drawn.
+     - ``layout/wl_dac.py`` prints its count: 148 units in the ladders, 79 dummies in the ring
+       and in the two spare slots at the ends, and the two trims, 229 MIM devices in all; the
+       extraction takes well under a minute.
    * - R2.1
      - A DAC range short of full scale passes every row, because every test input and the
        calibration ramp stay inside it.
@@ -103,3 +120,238 @@ bench at its corners), all schematic simulations; a case that still fails says s
      - Rows ``dac_range`` and ``dac_range_mismatch``, met (figures under DR1). The model's
        linearity record over full scale, with a missing code counted as a DNL failure, comes with
        the model and is listed in signoff/pending.
+   * - R3.1
+     - The comparator offset takes the range margin: the input pair (1.5 by 0.25 um) gave about
+       13 mV rms, and a three-sigma part at fast_hot left about 1.110 V of range.
+     - high
+     - Input pair 3.5 by 0.8 um and latch first-stage pair 2 by 0.3 um (design notes). The
+       preamplifier joins after sampling, so its larger input capacitance costs no range.
+     - ``make offset-spread`` with the 3.5 by 0.8 um pair (30 seeds, schematic array, before the
+       array was drawn): sigma 4.71 mV at slow_cold and 4.88 mV at fast_hot, means 0.42 and
+       0.56 mV. On the extracted array the range was short in mismatch sample 2 (15.7 mV, 1.1082 V),
+       so the pair is now 5.6 by 1 um, which took the three CI samples' offsets down by a factor
+       of 0.72 to 0.75 (design notes). The 30-seed offset record was not run again for this pair.
+       The converter's whole offset over ten seeds at typical (``make mismatch-spread``, below) has
+       a mean of 0.43 mV and a standard deviation of 6.5 mV; at the mean plus or minus three sigma
+       (19.8 mV) the range would be about 1.102 V at typical and 1.093 V at fast_hot, under
+       1.112 V. This case stays open: the extracted array lost 36 mV of range against the
+       schematic's estimate, and a part whose offset is three sigma out misses the range row.
+   * - R3.2
+     - About 20 fF of extra top-plate capacitance from the layout would use up the range margin at
+       fast_hot.
+     - medium
+     - One block a node, the top-plate shunts in the first column next to the bridge that they
+       feed, 6 um gaps between the ladders' long runs. The loads are in the table below.
+     - Top plates 9.6 fF (p) and 10.6 fF (n) of load, inside the plan's 20 fF before the sampler
+       and join junctions. Inner nodes carry 20.8 fF (p) and 24.5 to 24.7 fF (n), three times the
+       plan's 7.5 fF for nodes 2 to 4; the range rows are met nevertheless (DR1).
+   * - R3.3
+     - The inner-node reset switches barely conduct at slow_cold, so a node can drift after a
+       large input.
+     - low
+     - None needed for the codes. The switches sit beside their nodes in the drawn array.
+     - ``converter`` prints the lowest and highest inner-node voltage after the supply ramp. On
+       the extracted array: 0.392 to 1.387 V at fast_hot, 0.391 to 1.394 V at typical, 0.552 to
+       1.322 V at slow_cold, and at fast_hot on 1.62 V 0.394 to 1.388 V (``make crossings``), inside
+       the 0.2 to 1.98 V where no junction conducts at 125 C and no device is over its rating.
+
+Extracted loads
+---------------
+
+Loads of each ladder net in the extracted array (``python3 -m wacon.parasitics`` on the netlist
+that ``signoff run signoff/wl_dac.toml`` extracted in the run named above). A coupling to the other
+ladder counts twice in the load, because the ladders move apart; couplings within a ladder and to
+the drivers' outputs change the weights, which calibration measures, and are left out. The budgets
+are the plan's: 20 fF on a top plate with the sampler and join junctions, and 0.05 unit on nodes 2
+to 4. Nodes 5 to 10 carry the same load as node 4, and node 11 carries the termination's plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To vss, fF
+     - To the other ladder, fF
+     - Load, fF
+     - Budget, fF
+   * - topp
+     - 7.17
+     - 1.22
+     - 9.62
+     - 20
+   * - p2
+     - 14.49
+     - 3.15
+     - 20.80
+     - 7.5
+   * - p3
+     - 14.49
+     - 3.15
+     - 20.80
+     - 7.5
+   * - p4
+     - 14.49
+     - 3.15
+     - 20.80
+     - 7.5
+   * - p11
+     - 29.79
+     - 3.34
+     - 36.47
+     - 
+   * - topn
+     - 6.95
+     - 1.82
+     - 10.60
+     - 20
+   * - n2
+     - 18.36
+     - 3.15
+     - 24.67
+     - 7.5
+   * - n3
+     - 18.21
+     - 3.15
+     - 24.52
+     - 7.5
+   * - n4
+     - 18.21
+     - 3.15
+     - 24.52
+     - 7.5
+   * - n11
+     - 31.22
+     - 2.74
+     - 36.70
+     - 
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the four crossings of the ranges, on the
+extracted array (commit 65b1922). Every row was met at every crossing; the converter's run
+reports a failure only because row model_agreement is not measured until the model is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold at 1.98 V
+     - fast_hot at 1.62 V
+     - ss_passives_low
+     - ff_passives_high
+   * - comparator_delay, ns (8)
+     - 0.6419
+     - 0.5602
+     - 0.7908
+     - 0.453
+   * - comparator_noise, mV (0.5)
+     - 0.2031
+     - 0.2645
+     - 0.2673
+     - 0.2012
+   * - sampler SFDR, dB (70, stretch)
+     - 100.7
+     - 99.98
+     - 112.7
+     - 104.5
+   * - dac_common_mode, mV (1)
+     - 0.6772
+     - 0.8587
+     - 0.8549
+     - 0.6797
+   * - dac_step_match, % (1)
+     - 0.1265
+     - 0.1628
+     - 0.1678
+     - 0.1272
+   * - dac_radix_low (1.85)
+     - 1.873
+     - 1.879
+     - 1.879
+     - 1.873
+   * - dac_radix_high (1.92)
+     - 1.902
+     - 1.913
+     - 1.913
+     - 1.902
+   * - join_charge, fC (0.15)
+     - 0.1225
+     - 0.07364
+     - 0.1232
+     - 0.0915
+
+At fast_hot on 1.62 V the converter gave a code error of 0.857 LSB (row code_error_typical, 1.5 LSB,
+judged here although the specification sets it at typical alone), 49.0 uW, and a range of
+1.1133 V. Outside signoff, a deck gave the sampler's on-resistance at most 259 ohm over the corners
+and crossings, before the array was drawn (design notes).
+
+Mismatch spread
+---------------
+
+``make mismatch-spread`` converted the eight inputs at typical for seeds 1 to 10 on commit
+65b1922, with the extracted array. Every sample met the code-error and range rows; the worst range
+is 1.1123 V (seed 2). The offsets have a mean of 0.43 mV and a standard deviation of 6.5 mV over
+the ten seeds. That is more than the 4.7 to 4.9 mV of the 30-seed record under R3.1, which was
+taken with the smaller input pair, at slow_cold and fast_hot, on the schematic array; ten seeds
+are few, and the difference was not looked into further. The target ends with an error only
+because row model_agreement is not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (seed)
+     - Code error, LSB
+     - Range, V
+     - Offset by bisection, mV
+     - Offset over the conversions, mV
+   * - 1
+     - 0.5143
+     - 1.1169
+     - 7.0215
+     - 6.9307
+   * - 2
+     - 0.5143
+     - 1.1123
+     - 11.6113
+     - 11.6705
+   * - 3
+     - 0.5143
+     - 1.1182
+     - -4.2090
+     - -4.0754
+   * - 4
+     - 0.4857
+     - 1.1229
+     - 0.6738
+     - 0.5881
+   * - 5
+     - 0.5143
+     - 1.1198
+     - 3.8769
+     - 3.8113
+   * - 6
+     - 0.5143
+     - 1.1212
+     - 2.4512
+     - 2.4229
+   * - 7
+     - 0.5143
+     - 1.1142
+     - -8.4473
+     - -8.3221
+   * - 8
+     - 0.5143
+     - 1.1202
+     - 3.2910
+     - 3.0137
+   * - 9
+     - 0.5143
+     - 1.1172
+     - -5.1074
+     - -5.2852
+   * - 10
+     - 0.5143
+     - 1.1156
+     - -6.8652
+     - -7.0697
+

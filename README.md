@@ -25,34 +25,65 @@ than from binary matching.
 | wl_adc | blocks/wl_adc.spice | the core: samplers, DAC, join switches, comparator, interface buffers, decoupling |
 | wl_sar | rtl/wl_sar.sv | 16-cycle frame, decision register, weighted sum with rounding and saturation |
 
+## Drawn array
+
+wl_dac is drawn by `layout/wl_dac.py` (klayout.db; `make layout` writes build/layout/wl_dac.gds)
+and is signed off on its own by signoff/wl_dac.toml: Magic and KLayout DRC, netgen LVS against
+blocks/wl_dac.spice, and capacitance-only extraction, which the converter, dac_steps and
+join_charge benches of signoff/wacon_ladder.toml then simulate.
+
+![wl_dac](doc/wl_dac_layout.png)
+
+The picture (made by `make layout-png`) shows the p ladder's units in red, the n ladder's in blue
+and the dummy ring in grey. Each of nodes 2 to 11 has a block of three columns by five rows: the
+bridge that feeds the node (five units a ladder), the node's two shunt units a ladder, and a free
+middle slot where the p node's bridge plates reach its shunts. The seven p units and the seven n
+units of a node share a centroid, and so do the four top-plate shunts in the column at the left
+end and the four termination units at the right end, whose two 4 um trims sit side by side under
+them. A 6 um gap after each block carries the n node's metal3 riser and the node's two reset
+switches. The 44 drivers stand in a row under the array, each below the gap that brings its
+shunt's bottom plate down. The array holds 148 units, 79 dummies and the two trims, and measures
+about 425 by 97 um.
+
+| Port | Layer | Function |
+|---|---|---|
+| topp, topn | metal4 | top plates (node 1) |
+| pa1 to pa11, pb1 to pb11, na1 to na11, nb1 to nb11 | metal2 | driver inputs, along the bottom edge |
+| vrefp, vrefn, vss | metal1 | driver rails; vss also ties the substrate, the dummies and the termination |
+| rst, vcm | metal3 | inner-node reset gate and level |
+
 ## Results
 
-Figures from the spec table of `.ci/run` on a clean clone of commit fc758b9 (`signoff run
-signoff/wacon_ladder.toml -j 8`, verdict SIGNOFF OPEN). Every figure is from a schematic
-simulation: no block is drawn yet, so no figure comes from an extracted layout. Corners: typical
+Figures from the spec tables of `.ci/run` on a clean clone of commit 65b1922 (`make test`, which
+runs `signoff run signoff/wl_dac.toml -j 8`, verdict SIGNOFF PASS, and `signoff run
+signoff/wacon_ladder.toml -j 8`, verdict SIGNOFF OPEN; 20 minutes on 8 cores). wl_dac is simulated
+from its extracted layout (capacitance only) in every bench that lists it; the samplers, the
+comparator and the rest of the core are schematics with estimated wire loads. Corners: typical
 (tt, 1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff,
 1.98 V, 125 C, low); the mismatch samples are typical with fixed seeds.
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
-| code_error_typical: eight DC inputs, calibrated | at most 1.5 LSB | 0.486 LSB, typical | schematic |
-| code_error: the same, every corner | at most 3 LSB | 0.514 LSB, slow_cold and fast_hot | schematic |
-| code_error_mismatch: three mismatch samples | at most 1.5 LSB | 0.800 LSB, sample 1 | schematic |
-| power: analog blocks and reference charge | at most 300 uW | 52.8 uW, typical | schematic |
-| comparator_delay at 2.3 mV overdrive | at most 8 ns | 0.750 ns, slow_cold at 125 C | schematic |
-| comparator_noise, input-referred, an estimate from .noise | at most 0.5 mV | 0.270 mV, fast_hot | schematic |
-| sampler_sfdr_stretch near Nyquist | at least 70 dB | 89.7 dB, typical | schematic |
-| dac_common_mode (own row) | at most 1 mV | 0.0077 mV, typical | schematic |
-| dac_step_match (own row) | at most 1 % | 0.011 %, typical | schematic |
-| dac_radix_low / dac_radix_high (own rows) | 1.85 to 1.92 | 1.8627 slow_cold / 1.8917 fast_hot | schematic |
-| join_charge: sampled charge against its line, a side (own row) | at most 0.15 fC | 0.129 fC, slow_cold | schematic |
-| dac_range, every corner (own row) | at least 1.112 V | 1.149 V, fast_hot | schematic |
-| dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.128 V, sample 2 | schematic |
+| code_error_typical: eight DC inputs, calibrated | at most 1.5 LSB | 0.514 LSB, typical | extracted array, schematic core |
+| code_error: the same, every corner | at most 3 LSB | 0.857 LSB, slow_cold and fast_hot | extracted array, schematic core |
+| code_error_mismatch: three mismatch samples | at most 1.5 LSB | 0.514 LSB, every sample | extracted array, schematic core |
+| power: analog blocks and reference charge | at most 300 uW | 54.4 uW, typical | extracted array, schematic core |
+| comparator_delay at 2.3 mV overdrive | at most 8 ns | 0.854 ns, slow_cold at 125 C | schematic |
+| comparator_noise, input-referred, an estimate from .noise | at most 0.5 mV | 0.245 mV, fast_hot | schematic |
+| sampler_sfdr_stretch near Nyquist | at least 70 dB | 108.8 dB, typical | schematic |
+| dac_common_mode (own row, also in signoff/wl_dac.toml) | at most 1 mV | 0.858 mV, fast_hot | extracted |
+| dac_step_match (own row) | at most 1 % | 0.174 %, fast_hot | extracted |
+| dac_radix_low / dac_radix_high (own rows) | 1.85 to 1.92 | 1.8732 slow_cold / 1.9128 fast_hot | extracted |
+| join_charge: sampled charge against its line, a side (own rows, three corners and two supply crossings) | at most 0.15 fC | 0.126 fC, slow_cold | extracted array, schematic core |
+| dac_range, every corner (own row) | at least 1.112 V | 1.1129 V, fast_hot | extracted array, schematic core |
+| dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1123 V, sample 2 (11.6 mV of offset) | extracted array, schematic core |
 | model_agreement, model_dnl, model_inl, model_sndr | | not measured: the model is not built | |
 | logic_bench, logic_reset, logic_route and the four slack rows | | not measured: not built | |
 
-The raw code error with nominal radix-1.8 weights is printed beside each calibrated figure (40.1 LSB
-at typical in the same run); it has no row.
+The raw code error with nominal radix-1.8 weights is printed beside each calibrated figure (33.8 LSB
+at typical in the same run); it has no row. The two range rows are met with little to spare: 0.9
+mV at fast_hot and 0.3 mV in sample 2. The design review (doc/design_review.rst) records that a part whose comparator
+offset lies three sigma out would miss the range at fast_hot.
 
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
@@ -100,6 +131,8 @@ mismatch run also converts the nominal typical corner once, for the rows without
   off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`) and Yosys with read_slang.
 - The sky130A PDK under `$PDK_ROOT`, with its combined ngspice models and the hd standard cells.
+- Magic, netgen and KLayout, for the drawn array's checks and extraction, and the klayout Python
+  module in `$PYTHON_EXE` (/opt/eda/bin/python3 by default) for the script that draws it.
 - Python 3 with NumPy and pytest, GNU make and patch.
 
 ## Repository
@@ -107,9 +140,10 @@ mismatch run also converts the nominal typical corner once, for the rows without
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit per analog block |
+| layout/ | the script that draws wl_dac, its device cells and its picture |
 | rtl/ | the SAR logic and its d_cosim wrapper |
 | benches/ | ngspice decks and the logic's XSPICE include |
 | wacon/ | the project's command benches and measurements (bring-up weights, code error, power, SFDR) |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the copy of the locked limits, and the list of open items |
+| signoff/ | the two configurations (the converter, and the drawn array alone), the copies of the locked limits, and the list of open items |
 | doc/ | design notes and the design review table |
