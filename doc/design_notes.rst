@@ -164,8 +164,9 @@ Drawn array
 -----------
 
 The figures in this section come from ``signoff run signoff/wl_dac.toml`` (bench ``dac_steps``,
-the extracted array alone) and ``signoff sim signoff/wacon_ladder.toml converter`` on the version
-of ``layout/wl_dac.py`` that each entry names. Loads are read from the extracted netlist with
+the extracted array alone) and ``signoff sim signoff/wacon_ladder.toml converter`` on the working
+versions of ``layout/wl_dac.py`` that each entry describes, most of which were not committed. The
+first attempt was drawn by an earlier script that is no longer in the repository. Loads are read from the extracted netlist with
 ``python3 -m wacon.parasitics``; a coupling to the other ladder counts twice, because the two
 ladders move apart.
 
