@@ -62,7 +62,7 @@ class Array:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell("wl_dac")
         self.units = {}
-        self.unit_cells = {}
+        self.unit_cell = self._unit_cell()
 
     # drawing primitives, nm
     def box(self, layer, x1, y1, x2, y2):
@@ -93,18 +93,15 @@ class Array:
         self.square("met2", x, y, 350)
 
     # one unit: capm with its contact array, the met3 bottom plate and a met4 patch on top
-    def unit_cell(self, inset):
-        if inset in self.unit_cells:
-            return self.unit_cells[inset]
-        cell = self.layout.create_cell(f"wl_dac_unit_{inset}")
-        self.unit_cells[inset] = cell
+    def _unit_cell(self):
+        cell = self.layout.create_cell("wl_dac_unit")
 
         def put(layer, x1, y1, x2, y2):
             cell.shapes(self.layout.layer(*LAYER[layer])).insert(db.Box(x1, y1, x2, y2))
 
         put("capm", 0, 0, UNIT, UNIT)
         put("met3", -PLATE, -PLATE, UNIT + PLATE, UNIT + PLATE)
-        put("met4", inset, inset, UNIT - inset, UNIT - inset)
+        put("met4", PATCH, PATCH, UNIT - PATCH, UNIT - PATCH)
         for i in range(6):
             for j in range(6):
                 x = 2250 + 800 * i
@@ -122,7 +119,7 @@ class Array:
 
     def unit(self, column, row, role):
         x, y = self.origin(column, row)
-        self.top.insert(db.CellInstArray(self.unit_cell(PATCH).cell_index(), db.Trans(x, y)))
+        self.top.insert(db.CellInstArray(self.unit_cell.cell_index(), db.Trans(x, y)))
         self.units[column, row] = role
 
     def join3(self, a, b, width=STRIP3):
