@@ -21,12 +21,12 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim lint synth layout layout-png clean FORCE
+.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim model lint synth layout layout-png datasheet-plots clean FORCE
 
 all: build
 
-# rtl checks, the drawn array and one library built from source with radix-1.8 weights
-build: lint synth layout
+# rtl checks, the drawn array, the model and one library built from source with radix-1.8 weights
+build: lint synth layout model
 	$(MAKE) cosim COSIM_DIR=build/cosim WEIGHTS="$(NOMINAL_WEIGHTS)" OFFSET=$(NOMINAL_OFFSET)
 
 converter: layout
@@ -118,6 +118,14 @@ $(COSIM_DIR)/params: FORCE
 	@mkdir -p $(@D)
 	@echo '$(PARAMS)' | cmp -s - $@ || echo '$(PARAMS)' > $@
 
+MODEL := model/wl_adc_model_tb.sv model/wl_adc_model.sv rtl/wl_sar.sv
+
+model: build/model/wl_adc_model.vvp
+
+build/model/wl_adc_model.vvp: $(MODEL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL)
+
 lint:
 	verilator --lint-only -Wall --top-module wl_sar rtl/wl_sar.sv
 
@@ -133,6 +141,14 @@ $(LAYOUT): layout/wl_dac.py layout/wl_dac_devices.py
 # doc/wl_dac_layout.png is made by this target and committed
 layout-png:
 	$(PYTHON_EXE) -m layout.wl_dac_png doc/wl_dac_layout.png
+
+# doc/transfer_error.png, doc/dnl_inl.png and doc/spectrum.png are made by this target and committed
+DATASHEET_RUN := build/datasheet
+
+datasheet-plots: layout
+	signoff sim $(CONFIG) model_linearity model_sndr --corner typical --samples 0 -j 2 --out $(DATASHEET_RUN)
+	python3 -m wacon.plots $(DATASHEET_RUN)/spec/model_linearity/typical/model \
+	    $(DATASHEET_RUN)/spec/model_sndr/typical/model doc
 
 clean:
 	rm -rf build

@@ -139,12 +139,15 @@ module wl_adc_model (
     end
 
     // vin is already up to date at the sampling instant, which falls on a
-    // clock edge, because sample only moves in the logic's nonblocking updates
+    // clock edge, because sample only moves in the logic's nonblocking updates.
+    // sample leaving x as reset takes hold is a negedge too, and is skipped.
     always @(negedge sample) begin
-        tracked = track(tracked, last_input, last_input, ($realtime - last_time) * 1e-9);
-        last_time = $realtime;
-        held = tracked;
-        if (ktc_on != 0) held += $sqrt(2 * Boltzmann * temperature / c_sampled) * $dist_normal(ktc_seed, 0, Million) / Million;
+        if (rst_n) begin
+            tracked = track(tracked, last_input, last_input, ($realtime - last_time) * 1e-9);
+            last_time = $realtime;
+            held = tracked;
+            if (ktc_on != 0) held += $sqrt(2 * Boltzmann * temperature / c_sampled) * $dist_normal(ktc_seed, 0, Million) / Million;
+        end
     end
 
     always @(posedge sample) begin

@@ -139,9 +139,12 @@ module wl_adc_model_tb;
     int  record;
     int  written;
 
+    // sample leaving x as reset takes hold is also a negedge, and must not count
     always @(negedge converter.sample) begin
-        sampled.push_back(vin);
-        frame++;
+        if (rst_n) begin
+            sampled.push_back(vin);
+            frame++;
+        end
     end
 
     initial begin

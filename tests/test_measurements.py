@@ -133,7 +133,7 @@ def test_join_deck_sets_tight_tolerances(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("\n")
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8",
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
                "SIGNOFF_VREFP": "1.5", "SIGNOFF_VREFN": "0.3", "SIGNOFF_VCM": "0.9", "SIGNOFF_FCLK": "16e6"}
     text = join_charge.deck(Run(environ))
     options = dict(word.split("=") for line in text.splitlines() if line.startswith(".options") for word in line.split()[1:])

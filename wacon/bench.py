@@ -16,6 +16,7 @@ class Run:
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
             self.corner = environ["SIGNOFF_CORNER"]
             self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
             self.vrefp = float(environ["SIGNOFF_VREFP"])
             self.vrefn = float(environ["SIGNOFF_VREFN"])
             self.vcm = float(environ["SIGNOFF_VCM"])

@@ -3,9 +3,8 @@
 import subprocess
 import sys
 
-from . import codes, ngspice, stimulus, weights
+from . import codes, model, ngspice, stimulus, weights
 from .bench import Run, supplies
-from .characterise import characterise
 from .core import core_instance, input_sources
 
 RAMP = 200e-9
@@ -101,10 +100,13 @@ def inner_node_range(found, nodes, where):
 
 def main():
     run = Run()
-    measured = characterise(run)
-    weight, offset = weights.bringup(measured["step_one"], measured["step_zero"], measured["gain"], measured["threshold"])
-    weight_steps, offset_steps = weights.fixed(weight, offset)
-    library = build_cosim(run, weight_steps, offset_steps)
+    values, measured = model.parameters(run)
+    simulator = model.Model(run.root, run.folder / "model", values)
+    weight, offset, clipped = model.calibrate(simulator)
+    pins = weights.fixed(weight, offset)
+    library = build_cosim(run, *pins)
+    step_weight, step_offset = weights.bringup(measured["step_one"], measured["step_zero"], measured["gain"],
+                                               measured["threshold"])
 
     text, start, period = conversion_deck(run, library)
     path = run.folder / "converter.sp"
@@ -118,20 +120,27 @@ def main():
     span = [sum(step_one) / measured["gain"], sum(step_zero) / measured["gain"]]
     offset_volts = -measured["threshold"]
     _, blind_offset = weights.bringup(step_one, step_zero, measured["gain"], 0.0)
+    model_codes = simulator.dc("agreement", pins, codes.INPUTS, ktc=False, comparator=False)[2]
+    step_codes = [weights.code(bits, *weights.fixed(step_weight, step_offset)) for bits in decisions]
     inner_low, low_node, inner_high, high_node = inner_node_range(found, INNER_NODES, path)
 
     for frame, (volts, code, bits) in enumerate(zip(codes.INPUTS, result_codes, decisions), 1):
         print(f"frame {frame}: input {volts:+.4f} V, ideal {codes.ideal(volts):.2f}, code {code}, raw {''.join(map(str, bits))}")
-    print(f"weights (LSB): {' '.join(f'{value:.3f}' for value in weight)}; offset {offset:.3f}")
+    print(f"fitted weights (LSB): {' '.join(f'{value:.3f}' for value in weight)}; offset {offset:.3f}; "
+          f"{clipped} clipped records dropped")
+    print(f"step weights (LSB): {' '.join(f'{value:.3f}' for value in step_weight)}; offset {step_offset:.3f}")
+    print(f"model codes, noise off: {' '.join(map(str, model_codes))}")
     print(f"code_error_lsb = {codes.code_error(result_codes):.6g}")
+    print(f"code_error_step_weights_lsb = {codes.code_error(step_codes):.6g}")
     print(f"code_error_raw_lsb = {codes.code_error(codes.raw_codes(decisions)):.6g}")
+    print(f"model_error_lsb = {max(abs(model_code - code) for model_code, code in zip(model_codes, result_codes)):.6g}")
     print(f"power_uw = {analog * 1e6:.6g}")
     print(f"logic_buffer_uw = {abs(run.vdd * currents[4]) * 1e6:.6g}")
     print(f"dac_range_v = {min(span[0] - offset_volts, span[1] + offset_volts):.6g}")
     print(f"gain = {measured['gain']:.6g}")
     print(f"sampled_offset_mv = {measured['sampled_offset'] * 1e3:.6g}")
     print(f"offset_mv = {offset_volts * 1e3:.6g}")
-    print(f"offset_conversion_mv = {codes.input_offset(decisions, codes.INPUTS, weight, blind_offset) * 1e3:.6g}")
+    print(f"offset_conversion_mv = {codes.input_offset(decisions, codes.INPUTS, step_weight, blind_offset) * 1e3:.6g}")
     print(f"inner nodes: lowest on {low_node}, highest on {high_node}")
     print(f"inner_node_min_v = {inner_low:.6g}")
     print(f"inner_node_max_v = {inner_high:.6g}")

@@ -1,0 +1,73 @@
+"""Model SNDR of a coherent sine near 0.45 fs at -1 dBFS, calibrated, and its error budget."""
+
+import math
+import sys
+
+import numpy as np
+
+from . import codes as scores, model, weights
+from .spectrum import sndr_db
+from .bench import Run
+
+COUNT = 8192
+CYCLES = 3687
+AMPLITUDE = weights.FULL_SCALE * 10 ** (-1 / 20)
+
+
+def noise_power(codes):
+    """Power of everything but the signal and DC, in LSB squared, from a coherent record."""
+    spectrum = np.abs(np.fft.rfft(np.asarray(codes, dtype=float))) ** 2 / (COUNT / 2) ** 2 / 2
+    spectrum[COUNT // 2] /= 2
+    return float(spectrum[1:].sum() - spectrum[CYCLES])
+
+
+def millivolts(power):
+    return 1e3 * weights.LSB * math.sqrt(max(power, 0.0))
+
+
+def main():
+    run = Run()
+    values, measured = model.parameters(run)
+    simulator = model.Model(run.root, run.folder / "model", values)
+    fitted, fitted_offset, clipped = model.calibrate(simulator)
+    pins = weights.fixed(fitted, fitted_offset)
+
+    inputs, decisions, codes = simulator.sine("sine", pins, AMPLITUDE, CYCLES, COUNT)
+    sndr = sndr_db(codes, CYCLES)
+    sndr_raw = sndr_db(scores.raw_codes(decisions), CYCLES)
+
+    # error budget, one source at a time
+    _, quiet_decisions, quiet_codes = simulator.sine("quiet", pins, AMPLITUDE, CYCLES, COUNT, ktc=False, comparator=False)
+    exact, exact_offset = weights.bringup(measured["step_one"], measured["step_zero"], measured["gain"], measured["threshold"])
+    exact_pins = weights.fixed(exact, exact_offset)
+    exact_codes = [weights.code(list(bits), *exact_pins) for bits in quiet_decisions]
+    quiet = noise_power(quiet_codes)
+    quantization = noise_power(exact_codes)
+    residue = np.asarray(quiet_decisions) @ (np.asarray(fitted) - np.asarray(exact)) + fitted_offset - exact_offset
+    ktc = noise_power(simulator.sine("ktc", pins, AMPLITUDE, CYCLES, COUNT, comparator=False)[2]) - quiet
+    comparator = noise_power(simulator.sine("comparator", pins, AMPLITUDE, CYCLES, COUNT, ktc=False)[2]) - quiet
+    signal = (AMPLITUDE / weights.LSB) ** 2 / 2
+
+    print(f"calibration: {clipped} clipped records dropped")
+    print(f"fitted weights (LSB): {' '.join(f'{value:.3f}' for value in fitted)}; offset {fitted_offset:.3f}")
+    print(f"step weights (LSB): {' '.join(f'{value:.3f}' for value in exact)}; offset {exact_offset:.3f}")
+    print(f"sndr_db = {sndr:.6g}")
+    print(f"sndr_raw_db = {sndr_raw:.6g}")
+    print(f"sndr_noise_off_db = {sndr_db(quiet_codes, CYCLES):.6g}")
+    for name, power in (("quantization", quantization), ("weight_residue", float(np.var(residue))),
+                        ("ktc", ktc), ("comparator", comparator)):
+        print(f"{name}_mv = {millivolts(power):.6g}")
+        if power > 0:
+            print(f"{name}_alone_db = {10 * math.log10(signal / power):.6g}")
+        else:
+            print(f"{name}: no noise measurable above the noise-off record")
+    print(f"ktc_equation_mv = {1e3 * math.sqrt(2 * 1.380649e-23 * values['temperature'] / values['c_sampled']):.6g}")
+    print(f"comparator_equation_mv = {1e3 * values['comparator_noise'] / values['gain']:.6g}")
+    print(f"r_on_ohm = {values['r_on']:.6g}")
+    print(f"c_sampled_ff = {values['c_sampled'] * 1e15:.6g}")
+    print(f"comparator_noise_mv = {values['comparator_noise'] * 1e3:.6g}")
+    print(f"offset_mv = {values['input_offset'] * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
