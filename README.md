@@ -52,6 +52,40 @@ about 425 by 97 um.
 | vrefp, vrefn, vss | metal1 | driver rails; vss also ties the substrate, the dummies and the termination |
 | rst, vcm | metal3 | inner-node reset gate and level |
 
+## Logic bench
+
+The logic bench (`python3 -m wacon.logic_bench`, row logic_bench) runs wl_sar inside the
+real-number model in Icarus Verilog, with both noise sources off. The model's ladder has a step of
+0.531 V / 1.887^(k-1) on node k for a 1 and for a 0, a gain of 0.975 and no input offset. The
+testbench, tests/logic/wl_sar_check_tb.sv, predicts every decision with an ideal SAR on the same
+steps. At the middle of each half cycle it compares sample, ladder_rst, cmp_clk, valid and the 44
+ladder lines with the frame table and with the decisions seen on cmp, and on each valid it compares
+raw with those decisions and code with its own weighted sum, rounded half up and saturated. It also
+counts the strobes of each frame (12 rises of cmp_clk, one fall each of sample and ladder_rst). The
+bench prints the number of failed checks as `failures`. An input within 1 pV of a decision
+threshold cannot be predicted and counts as a failure, and so does any of the five cases of the sum
+below that no frame reached.
+
+| Set | Weights | Offset (Q10.4 steps) | Inputs |
+|---|---|---|---|
+| offset high | bring-up | 16000 | short list |
+| offset low | bring-up | -16384 | short list |
+| top edge | bring-up | the sum at 0.31 V rounds to 1024 | short list |
+| bottom edge | bring-up | the sum at 0.31 V rounds to -1 | short list |
+| halves | bring-up, rounded to whole LSB | a whole LSB plus 8, so every sum lies on a half | short list |
+| wide pins | 16384 - j for decision j | -16384 | short list |
+| bring-up | `weights.bringup` on the model's steps | the same | 34 levels |
+
+The short list holds 0.31 V, -1.2 V, 1.2 V, -1.1 V, 1.1 V, 0.7 mV and eight levels spread over
++-1 V. The bring-up set has -1.2 V, 1.2 V, -1.1 V, 1.1 V, -1.08 V, 1.08 V, four levels within
+1.6 mV of mid-scale and 24 levels spread over +-1.05 V. Each set starts with a reset in the middle
+of a frame, and the input moves 1 ns after the edge that starts each frame.
+
+The bench leaves the activity record of wl_sar's ports for the power analysis in
+`logic_bench.vcd` in its run folder, under the scope `wl_sar_check_tb.converter.logic_core`. It
+holds the bring-up set alone, whose 34 frames at 1 MS/s run from 89968.75 ns to 123968.75 ns,
+after the reset and the cycle before the first frame.
+
 ## Results
 
 Figures from the spec tables of `.ci/run` on a clean clone of commit 65b1922 (`make test`, which
@@ -78,7 +112,8 @@ comparator and the rest of the core are schematics with estimated wire loads. Co
 | dac_range, every corner (own row) | at least 1.112 V | 1.1129 V, fast_hot | extracted array, schematic core |
 | dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1123 V, sample 2 (11.6 mV of offset) | extracted array, schematic core |
 | model_agreement, model_dnl, model_inl, model_sndr | | not measured: the model is not built | |
-| logic_bench, logic_reset, logic_route and the four slack rows | | not measured: not built | |
+| logic_bench: failed checks of the logic around the model (`signoff sim`, not the CI run above) | at most 0 | 0 of 21926 checks, typical | Icarus Verilog, real-number model |
+| logic_reset, logic_route and the four slack rows | | not measured: not built | |
 
 The raw code error with nominal radix-1.8 weights is printed beside each calibrated figure (33.8 LSB
 at typical in the same run); it has no row. The two range rows are met with little to spare: 0.9
@@ -130,6 +165,7 @@ mismatch run also converts the nominal typical corner once, for the rows without
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`) and Yosys with read_slang.
+- Icarus Verilog (iverilog and vvp), for the logic bench.
 - The sky130A PDK under `$PDK_ROOT`, with its combined ngspice models and the hd standard cells.
 - Magic, netgen and KLayout, for the drawn array's checks and extraction, and the klayout Python
   module in `$PYTHON_EXE` (/opt/eda/bin/python3 by default) for the script that draws it.
@@ -144,6 +180,6 @@ mismatch run also converts the nominal typical corner once, for the rows without
 | rtl/ | the SAR logic and its d_cosim wrapper |
 | benches/ | ngspice decks and the logic's XSPICE include |
 | wacon/ | the project's command benches and measurements (bring-up weights, code error, power, SFDR) |
-| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests, test inputs in tests/cases/, the logic testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | the two configurations (the converter, and the drawn array alone), the copies of the locked limits, and the list of open items |
 | doc/ | design notes and the design review table |
