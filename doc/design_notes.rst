@@ -244,3 +244,38 @@ Missing library passes
    ngspice runs on with every d_cosim output at zero when the library is missing. The frame test
    fails when ladder_rst never rises, and the converter fails when fewer than eight valid strobes
    appear.
+
+Model and calibration
+---------------------
+
+The figures in this section come from ``signoff sim signoff/wacon_ladder.toml`` runs of
+``converter``, ``model_sndr`` and ``model_linearity`` at the typical corner without mismatch, on
+the extracted array and the schematic core.
+
+Sampled capacitance read with the ladder in reset
+   The first tracking deck stepped the input while ladder_rst still held the inner nodes at vcm,
+   so the top plate saw its own shunt and the whole first bridge (7 units) and read 1.081 pF a
+   side, with 84 ohm of on-resistance. At the sampling instant the inner nodes float and the top
+   plate sees the whole ladder. The deck now opens ladder_rst 50 ns before the step and reads
+   713 fF and 173 ohm.
+
+Calibration ramp one step off
+   The model bench took the input of each conversion from a queue that it filled on every falling
+   edge of sample. As reset takes hold at time zero, sample goes from x to 0, which Icarus counts
+   as a falling edge, so every recorded input belonged to the conversion before. The calibration
+   ramp was off by one step (0.53 mV, a quarter of an LSB), the fitted offset moved by 0.16 LSB,
+   and the model's codes for the eight inputs were shifted by one input, so ``model_error_lsb``
+   read 132 LSB. The bench and the model now ignore a falling edge of sample while rst_n is low.
+   With the fix, the same run's decisions summed with the new weights give a code error of
+   0.514 LSB, and the model's codes agree with them within 1 LSB (frame 6 lies 0.01 LSB from a
+   rounding boundary).
+
+String case statements in Icarus
+   Icarus Verilog 13 compiles a ``case`` on a string but fails at run time with an operand width
+   error, so the parameter reader and the stimulus choice use ``if`` chains.
+
+DNL record length
+   With 32 conversions a code, a test set of parameters gave a DNL of 0.51 LSB with both noise
+   sources on against 0.39 LSB with them off. The difference is the counting error of the
+   histogram, not the converter. The record now has 81920 conversions over +-1.3 V (66 a code),
+   which also takes the raw codes to both ends, since the ladder's range ends near 1.13 V.
