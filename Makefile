@@ -21,7 +21,8 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim lint synth layout layout-png clean FORCE
+.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim lint synth layout layout-png \
+        logic-reset logic-flow logic-power clean FORCE
 
 all: build
 
@@ -102,6 +103,33 @@ offset-spread: layout
 	    --samples $(OFFSET_SAMPLES) > $(OFFSET_OUT)/spread.part
 	mv $(OFFSET_OUT)/spread.part $(OFFSET_OUT)/spread.md
 	cat $(OFFSET_OUT)/spread.md
+
+
+# control logic: reset test, flow to a routed layout, and power from a VCD
+LOGIC_FLOW_OUT := build/logic_flow
+LOGIC_RESULTS := $(LOGIC_FLOW_OUT)/spec/logic_flow/typical/orfs/results/sky130hd/wl_sar/base
+LOGIC_POWER_DIR := build/logic_power
+VCD ?= $(LOGIC_POWER_DIR)/wl_sar_gates.vcd
+SCOPE ?= wl_sar_reset_tb/dut
+
+logic-reset:
+	signoff sim $(CONFIG) logic_reset --corner typical --out build/logic_reset
+
+logic-flow:
+	signoff sim $(CONFIG) logic_flow --corner typical --out $(LOGIC_FLOW_OUT)
+
+$(LOGIC_RESULTS)/6_final.odb: rtl/wl_sar.sv flow/wl_sar/config.mk flow/wl_sar/constraint.sdc
+	$(MAKE) logic-flow
+
+# The routed netlist runs the reset testbench, so that every pin of the layout
+# has its own activity. From an RTL VCD the timer can annotate only the ports,
+# and its own estimate inside the weighted sum is far too high.
+$(LOGIC_POWER_DIR)/wl_sar_gates.vcd: $(LOGIC_RESULTS)/6_final.odb tests/logic/wl_sar_reset_tb.sv
+	python3 -m wacon.logic_reset --folder $(@D) --netlist $(LOGIC_RESULTS)/6_final.v --vcd $@
+
+logic-power: $(VCD) $(LOGIC_RESULTS)/6_final.odb
+	python3 -m wacon.logic_power --results $(LOGIC_RESULTS) --vcd $(VCD) --scope $(SCOPE) \
+	    --log $(LOGIC_POWER_DIR)/power.log
 
 
 cosim: $(COSIM_DIR)/wl_sar_cosim.so

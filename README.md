@@ -78,7 +78,7 @@ comparator and the rest of the core are schematics with estimated wire loads. Co
 | dac_range, every corner (own row) | at least 1.112 V | 1.1129 V, fast_hot | extracted array, schematic core |
 | dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1123 V, sample 2 (11.6 mV of offset) | extracted array, schematic core |
 | model_agreement, model_dnl, model_inl, model_sndr | | not measured: the model is not built | |
-| logic_bench, logic_reset, logic_route and the four slack rows | | not measured: not built | |
+| logic_bench | | not measured: not built | |
 
 The raw code error with nominal radix-1.8 weights is printed beside each calibrated figure (33.8 LSB
 at typical in the same run); it has no row. The two range rows are met with little to spare: 0.9
@@ -86,6 +86,65 @@ mV at fast_hot and 0.3 mV in sample 2. The design review (doc/design_review.rst)
 offset lies three sigma out would miss the range at fast_hot.
 
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
+
+## Control logic
+
+wl_sar is taken through the kit's stock OpenROAD flow scripts (ORFS at `$FLOW_HOME`, platform
+sky130hd) by flow/wl_sar/config.mk, from synthesis to the final report. The flow repairs at the
+kit's slow and fast Liberty (ss_100C_1v60 and ff_n40C_1v95) with margins of 0.5 ns for setup and
+0.1 ns for hold. The routed layout is then timed at each corner in its own OpenROAD session, with
+that corner's Liberty alone, the flow's extracted SPEF and 5% derates (flow/wl_sar/timing.tcl).
+The bench logic_flow (`python3 -m wacon.logic_flow`) runs both and prints the figures of the
+rows. It took 4 minutes 51 seconds on 2 cores. Synthesis gives 10,456 um2 of cells, placed at 40%
+utilisation, and the routed layout holds 13,940 um2 (55%) with taps, buffers and the clock tree.
+
+The constraints of flow/wl_sar/constraint.sdc are these. Every input is driven by a buf_2 (cmp by
+a buf_1), and every output carries 5 fF, the input of a kit buffer and its wire.
+
+| Port | Constraint |
+|---|---|
+| clk | 62.5 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| cmp_clk | a generated clock on the port, clk inverted |
+| cmp | 0.5 to 9 ns after the rise of cmp_clk (the comparator's 8 ns and its buffers) |
+| rst_n, weights, offset | 0 to 12.5 ns after the rising edge |
+| sample, ladder_rst, pa, pb, na, nb | within 5 ns of whichever clock edge moves them |
+| code, raw, valid | 12.5 ns before the rising edge |
+
+OpenSTA infers no clock-gating check on the gate that synthesis makes of compare & ~clk
+(sky130_fd_sc_hd__nor2b_1). The timing script therefore prints how long after clk has risen at
+that gate compare moves, as strobe_gate_margin; no row judges it.
+
+The bench logic_reset (`python3 -m wacon.logic_reset`) runs tests/logic/wl_sar_reset_tb.sv in
+Icarus. Reset is held for six cycles from power-up, released for three frames, asserted again in
+cycle 9 of a frame for four cycles and released for three more frames, with comparator decisions
+from a fixed-seed LFSR. The outputs are read 1 ns ahead of every clock edge once the clock has run
+a cycle, and unknown_outputs is the sum of the counts below.
+
+| Count | Failure |
+|---|---|
+| unknown_bits | an output bit at x or z |
+| hold_failures | an output off its hold state while reset is asserted or before cycle 0: sample, valid and cmp_clk low, ladder_rst high, pa and na low, pb and nb high, code and raw zero |
+| start_failures | sample not high in cycle 0, which starts at the second rising edge after the release |
+| early_valid | valid high before cycle 0 plus 16 cycles |
+| late_valid | valid low at the start of cycle 1 of the second frame |
+
+`make logic-power` reports the routed layout's power at the typical corner (tt_025C_1v80) with
+OpenSTA's read_vcd and report_power. Its VCD, by default, comes from the reset testbench run on
+the routed netlist with the kit's cell models, over eight whole frames of conversion (1 MS/s at
+16 MHz), so every pin has its own activity. `VCD=path` and `SCOPE=top/instance` name another
+file. A VCD of the RTL annotates only the ports, and the timer's own estimate inside the
+weighted sum is then about ten times too high.
+
+| Figure | Limit | Value |
+|---|---|---|
+| logic_reset: unknown_outputs | at most 0 | 0 |
+| logic_route: route_violations | at most 0 | 0 |
+| logic_setup_slow: setup_slack_slow_ns | at least 0 | 2.398 ns (ladder_rst from the falling-edge register) |
+| logic_hold_slow: hold_slack_slow_ns | at least 0 | 0.669 ns (removal at pa[7] from rst_n) |
+| logic_setup_fast: setup_slack_fast_ns | at least 0 | 3.956 ns |
+| logic_hold_fast: hold_slack_fast_ns | at least 0 | 0.120 ns (weights[167] to code[9]) |
+| strobe_gate_margin, slow and fast | | 0.925 and 0.323 ns |
+| power at typical: total, internal, switching, leakage | | 137.4, 94.3, 43.1 and 0.0066 uW (58 uW in the clock tree) |
 
 ## Use
 
@@ -110,6 +169,9 @@ are make targets:
 | `make review` | the ladder and sampled-charge benches at the three corners | build/review/ |
 | `make crossings` | comparator, comparator_noise, sampler, dac_steps and join_charge at the four crossings below, and the converter at fast_hot on 1.62 V | build/crossings/summary.txt |
 | `make mismatch-spread` | the converter at typical for ten fixed seeds (`SPREAD_SAMPLES=N` for another count) | build/mismatch-spread/spread.txt |
+| `make logic-reset` | the reset test of the control logic in Icarus | build/logic_reset/ |
+| `make logic-flow` | the control logic through ORFS to a routed layout, then timed at the slow and fast corners | build/logic_flow/spec/logic_flow/typical/orfs/ |
+| `make logic-power` | power of the routed control logic (`VCD=path`, `SCOPE=top/instance`); runs logic-flow first when the layout is missing or older than its sources | build/logic_power/power.log |
 | `make offset-spread` | the offset bench of benches/review.toml (the core's bisection on its first decision) for seeds 1 to 30 at slow_cold and fast_hot, about 40 minutes on 3 cores | build/offset-spread/spread.md |
 
 The crossings are the corners that the supply, temperature and process ranges allow beyond the
@@ -130,6 +192,7 @@ mismatch run also converts the nominal typical corner once, for the rows without
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`) and Yosys with read_slang.
+- Icarus Verilog 13, and the OpenROAD flow scripts under `$FLOW_HOME` with their OpenROAD and Yosys.
 - The sky130A PDK under `$PDK_ROOT`, with its combined ngspice models and the hd standard cells.
 - Magic, netgen and KLayout, for the drawn array's checks and extraction, and the klayout Python
   module in `$PYTHON_EXE` (/opt/eda/bin/python3 by default) for the script that draws it.
@@ -142,8 +205,9 @@ mismatch run also converts the nominal typical corner once, for the rows without
 | blocks/ | one SPICE subcircuit per analog block |
 | layout/ | the script that draws wl_dac, its device cells and its picture |
 | rtl/ | the SAR logic and its d_cosim wrapper |
+| flow/ | the control logic's flow configuration, constraints and timing and power scripts |
 | benches/ | ngspice decks and the logic's XSPICE include |
 | wacon/ | the project's command benches and measurements (bring-up weights, code error, power, SFDR) |
-| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests, test inputs in tests/cases/, logic testbenches in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | the two configurations (the converter, and the drawn array alone), the copies of the locked limits, and the list of open items |
 | doc/ | design notes and the design review table |
