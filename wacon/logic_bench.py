@@ -1,5 +1,6 @@
 """Self-checking testbench of the control logic, in Icarus around the real-number model."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -7,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import weights
+from .logic_reset import ReportError, cell_models
 
 SOURCES = ["tests/logic/wl_sar_check_tb.sv", "model/wl_adc_model.sv", "rtl/wl_sar.sv"]
 SCOPE = "wl_sar_check_tb.converter.logic_core"
@@ -90,7 +92,7 @@ def run_tool(command, folder, log):
     return text
 
 
-def simulate(root, folder):
+def simulate(root, folder, netlist=None):
     parameters = folder / "logic_bench.parameters"
     pins = folder / "logic_bench.pins"
     program = folder / "logic_bench.vvp"
@@ -100,8 +102,13 @@ def simulate(root, folder):
     for path in (program, vcd):
         path.unlink(missing_ok=True)
 
-    run_tool(["iverilog", "-g2012", "-o", str(program), *(str(root / source) for source in SOURCES)],
-             folder, folder / "compile.log")
+    sources = [str(root / source) for source in SOURCES]
+    if netlist is not None:
+        try:
+            sources = [*map(str, cell_models()), *sources[:-1], str(netlist)]
+        except ReportError as error:
+            raise BenchError(str(error))
+    run_tool(["iverilog", "-g2012", "-o", str(program), *sources], folder, folder / "compile.log")
     text = run_tool(["vvp", "-n", str(program), f"+parameters={parameters}", f"+pins={pins}", f"+vcd={vcd}"],
                     folder, folder / "logic_bench.log")
     failures, checks = report(text)
@@ -111,12 +118,18 @@ def simulate(root, folder):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise SystemExit("not run by signoff: SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", type=Path, help="a netlist of sky130_fd_sc_hd cells in place of the RTL")
+    arguments = parser.parse_args()
+    folder = arguments.folder or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
+    if folder is None:
+        raise SystemExit("not run by signoff: SIGNOFF_DIR is not set and no --folder was given")
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = arguments.netlist.resolve() if arguments.netlist else None
     try:
-        text, failures, checks, vcd = simulate(Path.cwd(), folder)
+        text, failures, checks, vcd = simulate(Path.cwd(), folder, netlist)
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

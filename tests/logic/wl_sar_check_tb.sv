@@ -230,16 +230,12 @@ module wl_sar_check_tb;
         ladder_rst_falls = 0;
     endtask
 
-    // activity record of the logic's ports
+    // activity record of every net in the logic
     string vcd_path;
 
     task automatic start_dump;
         $dumpfile(vcd_path);
-        $dumpvars(0, converter.logic_core.clk, converter.logic_core.rst_n, converter.logic_core.cmp,
-                  converter.logic_core.weights, converter.logic_core.offset, converter.logic_core.sample,
-                  converter.logic_core.ladder_rst, converter.logic_core.cmp_clk, converter.logic_core.pa,
-                  converter.logic_core.pb, converter.logic_core.na, converter.logic_core.nb,
-                  converter.logic_core.code, converter.logic_core.raw, converter.logic_core.valid);
+        $dumpvars(0, converter.logic_core);
     endtask
 
     // one set of pins: reset, release, then a frame for each level and one more for the last result
@@ -260,7 +256,9 @@ module wl_sar_check_tb;
         rst_n = 1'b0;
         drive_pins();
         if (dump) start_dump();
-        #1;
+
+        // a few unit delays of the routed netlist's cells before the lines clear
+        #5;
         judge_controls(1'b0, 0, 0, 1'b0, {name, ", reset"});
         judge_lines(0, 0, {name, ", reset"});
         repeat (3) begin
