@@ -117,11 +117,11 @@ def simulate(root, folder, netlist=None):
     return text, failures, checks, vcd
 
 
-def main():
+def main(argv=()):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--netlist", type=Path, help="a netlist of sky130_fd_sc_hd cells in place of the RTL")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     folder = arguments.folder or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
     if folder is None:
         raise SystemExit("not run by signoff: SIGNOFF_DIR is not set and no --folder was given")
@@ -147,4 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
