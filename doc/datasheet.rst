@@ -109,3 +109,223 @@ sampled capacitance and the switch's on-resistance from a step into the tracking
 comparator's offset from a bisection on the core, and its noise from ``.noise`` on the
 preamplifier (an estimate). The converter bench then converts the eight test inputs on transistors
 with those fitted weights.
+
+Performance
+-----------
+
+Every figure below comes from ``.ci/run`` on a clean clone of commit e9c7bec (``make test``, which
+runs ``signoff run signoff/wl_dac.toml`` and ``signoff run signoff/wacon_ladder.toml`` with 8
+jobs). The DAC array is simulated from its extracted layout (capacitance only) in every bench that
+contains it, and the samplers, the comparator and the rest of the core are schematics with
+estimated wire loads. Model figures come from the real-number model with its parameters measured
+on that extracted array and schematic core in the same run. The corners are typical (tt, 1.8 V,
+25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
+125 C, resistors and capacitors low). Mismatch samples are typical with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 30
+
+   * - Figure
+     - Limit
+     - Worst, where
+     - Source
+   * - Code error of eight DC inputs over 90% of full scale, calibrated, typical
+     - 1.5 LSB
+     - 0.514 LSB
+     - transistors, extracted array
+   * - The same at every corner
+     - 3 LSB
+     - 0.857 LSB, slow_cold and fast_hot
+     - transistors, extracted array
+   * - The same in three mismatch samples
+     - 1.5 LSB
+     - 0.514 LSB, every sample
+     - transistors, extracted array
+   * - Raw code error with nominal radix-1.8 weights (printed beside, no limit)
+     -
+     - 40.1 LSB, sample 2
+     - transistors, extracted array
+   * - Model against transistors, noise off, same weights, same inputs
+     - 1 LSB
+     - 1 LSB, every corner and samples 1 and 2
+     - model and transistors
+   * - DNL, calibrated, five mismatch samples
+     - 0.6 LSB
+     - 0.488 LSB, sample 4 (no missing code)
+     - model, extracted array
+   * - INL, calibrated, five mismatch samples
+     - 1 LSB
+     - 0.449 LSB, sample 5
+     - model, extracted array
+   * - DNL and INL with nominal radix-1.8 weights (no limit)
+     -
+     - 1.46 and 24.8 LSB
+     - model, extracted array
+   * - SNDR at -1 dBFS, 450.07 kHz, calibrated, every corner
+     - 56 dB (59 dB stretch)
+     - 59.67 dB, fast_hot (59.95 typical, 60.13 slow_cold)
+     - model, extracted array
+   * - SNDR with nominal radix-1.8 weights (no limit)
+     -
+     - 30.2 dB, fast_hot
+     - model, extracted array
+   * - Comparator decision at 2.3 mV overdrive, -40 and 125 C
+     - 8 ns
+     - 0.854 ns, slow_cold at 125 C
+     - schematic
+   * - Comparator input noise at 125 C, an estimate from .noise on the preamplifier
+     - 0.5 mV rms
+     - 0.245 mV, fast_hot
+     - schematic
+   * - Sampler SFDR near Nyquist, typical (stretch)
+     - 70 dB
+     - 108.8 dB
+     - schematic
+   * - Analog power with reference charge, typical
+     - 300 uW
+     - 54.4 uW (40.7 slow_cold, 76.0 fast_hot)
+     - transistors, extracted array
+   * - DAC range, comparator offset included, every corner
+     - 1.112 V
+     - 1.1129 V, fast_hot
+     - transistors, extracted array
+   * - DAC range in three mismatch samples
+     - 1.112 V
+     - 1.1123 V, sample 2 (11.6 mV of offset)
+     - transistors, extracted array
+   * - Ladder common mode, step match, radix
+     - 1 mV, 1%, 1.85 to 1.92
+     - 0.858 mV, 0.174%, 1.8732 to 1.9128
+     - extracted array
+   * - Sampled charge against its line, a side, three corners and two supply crossings
+     - 0.15 fC
+     - 0.126 fC, slow_cold
+     - transistors, extracted array
+
+The DAC range rows are met with little margin (0.9 mV at fast_hot and 0.3 mV in sample 2). A part
+whose comparator offset lies three sigma out (about 20 mV) would have about 1.093 V of range at
+fast_hot, short of 1.112 V; the design review keeps that case open. Inputs beyond the range give
+all-ones or all-zeros decisions and saturate.
+
+Error budget
+------------
+
+The budget comes from the bench ``model_sndr`` in the same run. Each source is measured on its own
+on the 8192-point record at -1 dBFS (0.681 V rms). Quantization is the noise-off record decoded
+with the weights from the measured steps, the residual weight error is the rms difference between
+the fitted and the step weights over the same decisions, and kT/C and comparator noise are the
+extra noise of a record with that source alone on, against the noise-off record. The last column
+gives the model's own value of each noise source, from its equation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Source, mV rms (SNDR alone, dB)
+     - typical
+     - slow_cold
+     - fast_hot
+     - equation at fast_hot
+   * - Quantization (last step and rounding)
+     - 0.657 (60.3)
+     - 0.660 (60.3)
+     - 0.652 (60.4)
+     -
+   * - Residual weight error
+     - 0.074 (79.3)
+     - 0.073 (79.4)
+     - 0.067 (80.2)
+     -
+   * - kT/C
+     - 0.120 (75.1)
+     - 0.071 (79.7)
+     - 0.118 (75.2)
+     - 0.132 (629 fF sampled, 125 C)
+   * - Comparator noise
+     - 0.200 (70.6)
+     - 0.137 (73.9)
+     - 0.255 (68.5)
+     - 0.269 (0.245 mV at the preamplifier, gain 0.912)
+   * - SNDR, every source on
+     - 59.95 dB
+     - 60.13 dB
+     - 59.67 dB
+     -
+   * - SNDR, noise off, fitted weights
+     - 60.42 dB
+     - 60.38 dB
+     - 60.42 dB
+     -
+
+Quantization dominates. The last DAC step (about 0.37 LSB of weight) and the rounding to 10 bits
+quantize twice, so the noise-off record reaches about 60.4 dB rather than the 61.0 dB of an ideal
+10-bit quantizer at -1 dBFS. kT/C and comparator noise are measured as differences of two
+records, and their distance from the equation's value (up to 0.02 mV) shows the scatter of that
+method.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - Power
+     - Source
+   * - Analog core and reference charge, typical (``converter``)
+     - 54.4 uW
+     - transistors, extracted array
+   * - Interface buffers between logic and core, typical (``converter``, logic_buffer_uw)
+     - 1.9 uW
+     - transistors
+   * - Control logic at 16 MHz, typical (tt_025C_1v80)
+     - 138.2 uW
+     - routed netlist
+   * - Total, typical
+     - 194.5 uW
+     -
+
+The logic's figure is OpenSTA's report_power on the routed layout of ``make logic-flow`` (its SPEF),
+with switching activity from the logic bench run on the routed netlist in Icarus with the kit's cell
+models (``make logic-power``, 4987 pins from the VCD, 3 estimated). It splits into 94.8 uW
+internal, 43.4 uW switching and 0.007 uW leakage, and about 58 uW of it is in the clock tree.
+
+Logic timing
+------------
+
+The control logic is routed by the kit's stock OpenROAD flow with no violation (bench
+``logic_flow`` in the same run) and timed with the routed parasitics and 5% derates at each
+corner alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (Liberty)
+     - Setup slack
+     - Hold slack
+   * - slow (ss_100C_1v60)
+     - 2.398 ns
+     - 0.669 ns
+   * - fast (ff_n40C_1v95)
+     - 3.956 ns
+     - 0.120 ns
+
+Curves
+------
+
+The plots are made by ``make datasheet-plots`` (``wacon/plots.py``) from the records of one run of
+``model_linearity`` and ``model_sndr`` at the typical corner without mismatch, on the extracted
+array.
+
+.. image:: transfer_error.png
+
+.. image:: dnl_inl.png
+
+.. image:: spectrum.png
+
+.. image:: wl_dac_layout.png
+
+The DAC array is drawn by ``layout/wl_dac.py`` (about 425 by 97 um, 148 active units, 79 dummies and
+two trims). The picture is made by ``make layout-png``.

@@ -279,3 +279,11 @@ DNL record length
    sources on against 0.39 LSB with them off. The difference is the counting error of the
    histogram, not the converter. The record now has 81920 conversions over +-1.3 V (66 a code),
    which also takes the raw codes to both ends, since the ladder's range ends near 1.13 V.
+
+Run time of the core's transients
+   The core's decks ran with a print step of 0.1 ns, which ngspice also takes as its largest time
+   step. At typical the steps deck took 4.5 minutes, the bisection 2.7 minutes and the conversion
+   7.4 minutes, every model bench characterised for 7 minutes, and ``.ci/run`` took 42 minutes on
+   8 cores (commit e9c7bec). With 0.5 ns the same decks of that run took 42 s, 27 s and 147 s. The
+   eight codes were the same, the power moved by 0.05%, and the largest change of a step reading
+   was 47 uV on node 1 (0.02 LSB). The converter, the steps deck and the bisection now use 0.5 ns.

@@ -8,8 +8,11 @@ arithmetic or simulation, with the fix that the design carries and the run that 
 that still fails says so.
 
 Unless an entry says otherwise, its figures come from ``.ci/run`` on a clean clone of commit
-65b1922 (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
-simulated from its extracted layout (capacitance only) and the other blocks are schematics.
+e9c7bec (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
+simulated from its extracted layout (capacitance only), the other blocks are schematics, and the
+model takes its parameters from those runs. The transistor figures of that run are the same as
+those of the earlier run on commit 65b1922, which the tables of loads, crossings and mismatch below
+come from, because no circuit changed in between.
 Figures marked schematic come from the spec table of ``.ci/run`` on a clean clone of commit
 fc758b9, before the array was drawn.
 
@@ -34,7 +37,11 @@ fc758b9, before the array was drawn.
        draw; rows ``dac_range`` (every corner) and ``dac_range_mismatch`` (three samples) hold it
        to 1.112 V. Met on the extracted array with little to spare: 1.1129 V at fast_hot, 1.1223 V
        at typical, 1.1314 V at slow_cold, and 1.1123 V in sample 2, whose offset is 11.6 mV
-       (1.149 V at fast_hot on the schematic with estimated wiring).
+       (1.149 V at fast_hot on the schematic with estimated wiring). ``model_linearity`` converts
+       a ramp over +-1.3 V and counts a code that never appears as a DNL of -1: no code was
+       missing in the five samples, and the calibration ramps dropped no clipped record. The
+       estimator's test ``test_clipped_records_are_dropped_and_counted`` runs a ramp past both
+       ends of the range.
    * - DR2
      - One control line for two drivers moves both top plates together, so every decision
        repeats the first.
@@ -76,7 +83,8 @@ fc758b9, before the array was drawn.
        stays low until the first frame is complete.
      - ``tests/test_sar_frame.py`` checks the hold state, the extra cycle and the first valid
        pulse. ``converter`` powers up from zero and scores its first frame at -0.972 V at every
-       corner. The Icarus reset row ``logic_reset`` is not built yet.
+       corner. Row ``logic_reset`` (Icarus, reset at power-up and again in mid-conversion): no
+       unknown output, no output off its hold state, and no valid before a whole frame.
    * - DR6
      - Radix 1.768 leaves a last step of 0.71 LSB and a DNL floor at the limit.
      - high
@@ -84,12 +92,15 @@ fc758b9, before the array was drawn.
        stays near the others.
      - ``dac_steps`` rows ``dac_radix_low`` (at least 1.85) and ``dac_radix_high`` (at most 1.92).
        Met on the extracted array: 1.8732 (slow_cold) to 1.9128 (fast_hot). Without the trims
-       the last ratio fell to 1.83. The noise-off DNL comes with the model, which is not built yet.
+       the last ratio fell to 1.83. ``model_linearity`` prints the DNL with both noise sources
+       off: 0.32 to 0.44 LSB over the five mismatch samples, against the plan's 0.45 LSB.
    * - DR7
      - Quantization budgeted as an ideal quantizer.
      - medium
      - Budget from a noise-off model run.
-     - The model is not built yet.
+     - ``model_sndr`` prints the noise-off SNDR and the quantization noise with the step weights:
+       60.42 / 60.38 / 60.42 dB and 0.657 / 0.660 / 0.652 mV at typical / slow_cold / fast_hot
+       (the plan's 0.69 mV). The datasheet's error budget comes from the same runs.
    * - DR8
      - Eight frames score only seven codes, since each code appears one frame later.
      - medium
@@ -117,9 +128,9 @@ fc758b9, before the array was drawn.
        calibration ramp stay inside it.
      - high
      - ``dac_range_v`` is a row at every corner and in every mismatch sample.
-     - Rows ``dac_range`` and ``dac_range_mismatch``, met (figures under DR1). The model's
-       linearity record over full scale, with a missing code counted as a DNL failure, comes with
-       the model and is listed in signoff/pending.
+     - Rows ``dac_range`` and ``dac_range_mismatch``, met (figures under DR1). Rows
+       ``model_dnl`` and ``model_inl`` judge a ramp record that spans full scale, with a missing
+       code counted as a DNL of -1 (0.488 and 0.449 LSB at worst, no missing code).
    * - R3.1
      - The comparator offset takes the range margin: the input pair (1.5 by 0.25 um) gave about
        13 mV rms, and a three-sigma part at fast_hot left about 1.110 V of range.

@@ -5,7 +5,7 @@ ngspice hands every device of the core the same mismatch draw in all three runs.
 
 from . import ngspice, stimulus
 from .bench import supplies
-from .core import core_instance, input_sources
+from .core import TIME_STEP, core_instance, input_sources
 
 SMALL_VOLTS = 0.02
 DWELL = 40e-9
@@ -60,7 +60,7 @@ def steps_deck(run):
             time = held + 20e-9 + 2 * DWELL
 
     cards = ["core steps", *run.includes("wl_adc"), core_instance(), *supplies(), *input_sources(inputs),
-             *lines.sources(), f".tran 0.1n {time:.6g}"]
+             *lines.sources(), f".tran {TIME_STEP} {time:.6g}"]
 
     def read(name, at):
         return [f".meas tran {name}_p find v(xadc.topp) at={at:.6g}", f".meas tran {name}_n find v(xadc.topn) at={at:.6g}"]
@@ -96,7 +96,7 @@ def offset_deck(run):
              f"  let minus = {run.vcm} - middle / 2",
              "  alter vinp dc = $&plus",
              "  alter vinn dc = $&minus",
-             f"  tran 0.1n {read + 2e-9:.6g}",
+             f"  tran {TIME_STEP} {read + 2e-9:.6g}",
              f"  meas tran decision find v(cmp) at={read:.6g}",
              f"  if decision > {run.vdd / 2}",
              "    let high = middle",

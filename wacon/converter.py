@@ -5,7 +5,7 @@ import sys
 
 from . import codes, model, ngspice, stimulus, weights
 from .bench import Run, supplies
-from .core import core_instance, input_sources
+from .core import TIME_STEP, core_instance, input_sources
 
 RAMP = 200e-9
 RELEASE = 420e-9
@@ -50,7 +50,7 @@ def conversion_deck(run, library, frames=FRAMES):
              "* the default abstol stops the run at a clock edge, on the current of the supplies",
              ".option abstol=1e-10 chgtol=1e-15",
              ".control",
-             f"tran 0.1n {stop:.6g}",
+             f"tran {TIME_STEP} {stop:.6g}",
              f"meas tran vdda_current avg i(vdda) from={start:.6g} to={start + frames * 16 * period:.6g}",
              f"meas tran vddd_current avg i(vddd) from={start:.6g} to={start + frames * 16 * period:.6g}",
              *(f"meas tran {name}_current avg i({name}) from={start:.6g} to={start + frames * 16 * period:.6g}" for name in ("vrefp", "vrefn", "vvcm")),

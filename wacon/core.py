@@ -4,6 +4,9 @@ from . import stimulus
 
 SOURCE_OHMS = 1000
 EDGE = 1e-9
+# Print step of the core's transients, which ngspice also takes as the largest time step. 0.1 ns
+# changed no code and moved no ladder step by more than 50 uV, and took five times as long.
+TIME_STEP = "0.5n"
 
 
 def core_ports():
