@@ -95,8 +95,10 @@ conversion starts one cycle later, and its result is the first with valid high.
 Calibration
 -----------
 
-The weights are fitted once per part, and again whenever the corner or the reference changes
-enough to matter. A ramp over full scale (4096 conversions from -1.08 V to +1.08 V) is converted,
+The weights are fitted in a foreground calibration. They move with process, supply and temperature
+(the first weight is 509.0 LSB at slow_cold and 504.0 LSB at fast_hot in the runs below), so every
+row is judged with weights fitted at its own corner. A ramp over full scale (4096 conversions from
+-1.08 V to +1.08 V) is converted,
 and the raw decisions are fitted by least squares to the ideal code of each input for the twelve
 weights and the offset (``wacon/estimator.py``). Records whose decisions are all ones or all zeros
 are beyond the ladder's range and are dropped. The fitted values are written to the weights and
@@ -113,7 +115,7 @@ with those fitted weights.
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit e9c7bec (``make test``, which
+Every figure below comes from ``.ci/run`` on a clean clone of commit 457e383 (``make test``, which
 runs ``signoff run signoff/wl_dac.toml`` and ``signoff run signoff/wacon_ladder.toml`` with 8
 jobs). The DAC array is simulated from its extracted layout (capacitance only) in every bench that
 contains it, and the samplers, the comparator and the rest of the core are schematics with
@@ -148,23 +150,23 @@ on that extracted array and schematic core in the same run. The corners are typi
      - transistors, extracted array
    * - Model against transistors, noise off, same weights, same inputs
      - 1 LSB
-     - 1 LSB, every corner and samples 1 and 2
+     - 1 LSB, every corner and sample 2 (0 in samples 1 and 3)
      - model and transistors
    * - DNL, calibrated, five mismatch samples
      - 0.6 LSB
-     - 0.488 LSB, sample 4 (no missing code)
+     - 0.488 LSB, sample 5 (no missing code)
      - model, extracted array
    * - INL, calibrated, five mismatch samples
      - 1 LSB
-     - 0.449 LSB, sample 5
+     - 0.430 LSB, sample 5
      - model, extracted array
    * - DNL and INL with nominal radix-1.8 weights (no limit)
      -
-     - 1.46 and 24.8 LSB
+     - 1.47 and 24.8 LSB
      - model, extracted array
    * - SNDR at -1 dBFS, 450.07 kHz, calibrated, every corner
      - 56 dB (59 dB stretch)
-     - 59.67 dB, fast_hot (59.95 typical, 60.13 slow_cold)
+     - 59.66 dB, fast_hot (59.94 typical, 60.12 slow_cold)
      - model, extracted array
    * - SNDR with nominal radix-1.8 weights (no limit)
      -
@@ -188,11 +190,11 @@ on that extracted array and schematic core in the same run. The corners are typi
      - transistors, extracted array
    * - DAC range, comparator offset included, every corner
      - 1.112 V
-     - 1.1129 V, fast_hot
+     - 1.1130 V, fast_hot
      - transistors, extracted array
    * - DAC range in three mismatch samples
      - 1.112 V
-     - 1.1123 V, sample 2 (11.6 mV of offset)
+     - 1.1126 V, sample 2 (11.6 mV of offset)
      - transistors, extracted array
    * - Ladder common mode, step match, radix
      - 1 mV, 1%, 1.85 to 1.92
@@ -203,7 +205,7 @@ on that extracted array and schematic core in the same run. The corners are typi
      - 0.126 fC, slow_cold
      - transistors, extracted array
 
-The DAC range rows are met with little margin (0.9 mV at fast_hot and 0.3 mV in sample 2). A part
+The DAC range rows are met with little margin (1.0 mV at fast_hot and 0.6 mV in sample 2). A part
 whose comparator offset lies three sigma out (about 20 mV) would have about 1.093 V of range at
 fast_hot, short of 1.112 V; the design review keeps that case open. Inputs beyond the range give
 all-ones or all-zeros decisions and saturate.
@@ -229,39 +231,39 @@ gives the model's own value of each noise source, from its equation.
      - equation at fast_hot
    * - Quantization (last step and rounding)
      - 0.657 (60.3)
-     - 0.660 (60.3)
+     - 0.658 (60.3)
      - 0.652 (60.4)
      -
    * - Residual weight error
-     - 0.074 (79.3)
-     - 0.073 (79.4)
-     - 0.067 (80.2)
+     - 0.074 (79.2)
+     - 0.072 (79.5)
+     - 0.069 (79.8)
      -
    * - kT/C
-     - 0.120 (75.1)
-     - 0.071 (79.7)
+     - 0.103 (76.4)
+     - 0.096 (77.0)
      - 0.118 (75.2)
      - 0.132 (629 fF sampled, 125 C)
    * - Comparator noise
-     - 0.200 (70.6)
+     - 0.194 (70.9)
      - 0.137 (73.9)
-     - 0.255 (68.5)
+     - 0.258 (68.4)
      - 0.269 (0.245 mV at the preamplifier, gain 0.912)
    * - SNDR, every source on
-     - 59.95 dB
-     - 60.13 dB
-     - 59.67 dB
+     - 59.94 dB
+     - 60.12 dB
+     - 59.66 dB
      -
    * - SNDR, noise off, fitted weights
-     - 60.42 dB
-     - 60.38 dB
-     - 60.42 dB
+     - 60.43 dB
+     - 60.39 dB
+     - 60.43 dB
      -
 
 Quantization dominates. The last DAC step (about 0.37 LSB of weight) and the rounding to 10 bits
 quantize twice, so the noise-off record reaches about 60.4 dB rather than the 61.0 dB of an ideal
 10-bit quantizer at -1 dBFS. kT/C and comparator noise are measured as differences of two
-records, and their distance from the equation's value (up to 0.02 mV) shows the scatter of that
+records, and their distance from the equation's value (up to 0.014 mV) shows the scatter of that
 method.
 
 Power
@@ -287,10 +289,12 @@ Power
      - 194.5 uW
      -
 
-The logic's figure is OpenSTA's report_power on the routed layout of ``make logic-flow`` (its SPEF),
-with switching activity from the logic bench run on the routed netlist in Icarus with the kit's cell
-models (``make logic-power``, 4987 pins from the VCD, 3 estimated). It splits into 94.8 uW
-internal, 43.4 uW switching and 0.007 uW leakage, and about 58 uW of it is in the clock tree.
+The logic's figure comes from ``make logic-power`` on commit 457e383. It is OpenSTA's report_power
+on the routed layout of ``make logic-flow`` (with its SPEF), with switching activity from the logic
+bench run on the routed netlist in Icarus with the kit's cell models (4987 pins from the VCD, 3
+estimated). The activity covers the bench's last pin set, 34 conversions at 1 MS/s. The total splits
+into 94.8 uW internal, 43.4 uW switching and 0.007 uW leakage, or 57.9 uW in the clock tree,
+48.8 uW in the registers and 31.5 uW in the combinational logic.
 
 Logic timing
 ------------
@@ -312,12 +316,18 @@ corner alone.
      - 3.956 ns
      - 0.120 ns
 
+OpenSTA infers no clock-gating check on the gate that forms cmp_clk from compare and the inverted
+clock. The timing script prints how long after the clock's rise at that gate compare moves
+(strobe_gate_margin): 0.925 ns at the slow corner and 0.323 ns at the fast corner. No limit applies
+to it, and it is the margin against a glitch on cmp_clk.
+
 Curves
 ------
 
 The plots are made by ``make datasheet-plots`` (``wacon/plots.py``) from the records of one run of
 ``model_linearity`` and ``model_sndr`` at the typical corner without mismatch, on the extracted
-array.
+array, with the model and benches of commit 457e383. That run gave a DNL of 0.43 LSB, an INL of
+0.41 LSB and an SNDR of 59.94 dB.
 
 .. image:: transfer_error.png
 

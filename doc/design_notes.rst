@@ -286,4 +286,8 @@ Run time of the core's transients
    7.4 minutes, every model bench characterised for 7 minutes, and ``.ci/run`` took 42 minutes on
    8 cores (commit e9c7bec). With 0.5 ns the same decks of that run took 42 s, 27 s and 147 s. The
    eight codes were the same, the power moved by 0.05%, and the largest change of a step reading
-   was 47 uV on node 1 (0.02 LSB). The converter, the steps deck and the bisection now use 0.5 ns.
+   was 47 uV on node 1 (0.02 LSB). Against a run of the steps deck at 0.05 ns, the readings at
+   0.1 ns differed by up to 166 uV and those at 0.5 ns by up to 119 uV (node 1 both), so the
+   readings are limited by the default tolerances rather than by the step. The converter, the
+   steps deck and the bisection now use 0.5 ns, and ``.ci/run`` on commit 457e383 took 18 minutes
+   on 8 cores (98 CPU minutes).

@@ -8,11 +8,12 @@ arithmetic or simulation, with the fix that the design carries and the run that 
 that still fails says so.
 
 Unless an entry says otherwise, its figures come from ``.ci/run`` on a clean clone of commit
-e9c7bec (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
+457e383 (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
 simulated from its extracted layout (capacitance only), the other blocks are schematics, and the
-model takes its parameters from those runs. The transistor figures of that run are the same as
-those of the earlier run on commit 65b1922, which the tables of loads, crossings and mismatch below
-come from, because no circuit changed in between.
+model takes its parameters from those runs. No circuit changed since the run on commit 65b1922,
+which the tables of loads, crossings and mismatch below come from. The core's transients now run
+at a 0.5 ns step instead of 0.1 ns (design notes), which moved the range and offset figures by
+tenths of a millivolt and no code.
 Figures marked schematic come from the spec table of ``.ci/run`` on a clean clone of commit
 fc758b9, before the array was drawn.
 
@@ -35,8 +36,8 @@ fc758b9, before the array was drawn.
        inner-node budget of 0.05 unit (see the table of loads below).
      - ``converter`` prints ``dac_range_v`` from the measured steps, gain and offset of its own
        draw; rows ``dac_range`` (every corner) and ``dac_range_mismatch`` (three samples) hold it
-       to 1.112 V. Met on the extracted array with little to spare: 1.1129 V at fast_hot, 1.1223 V
-       at typical, 1.1314 V at slow_cold, and 1.1123 V in sample 2, whose offset is 11.6 mV
+       to 1.112 V. Met on the extracted array with little to spare: 1.1130 V at fast_hot, 1.1226 V
+       at typical, 1.1316 V at slow_cold, and 1.1126 V in sample 2, whose offset is 11.6 mV
        (1.149 V at fast_hot on the schematic with estimated wiring). ``model_linearity`` converts
        a ramp over +-1.3 V and counts a code that never appears as a DNL of -1: no code was
        missing in the five samples, and the calibration ramps dropped no clipped record. The
@@ -72,8 +73,8 @@ fc758b9, before the array was drawn.
      - Every deck of the converter bench has the identical core as its first instance. The
        threshold comes from a bisection in such a deck.
      - ``converter`` prints ``offset_mv`` (bisection) and ``offset_conversion_mv`` (mean over the
-       eight conversions); row ``code_error_mismatch``. Bisection against conversions: 7.02 and
-       6.93 mV (sample 1), 11.61 and 11.67 mV (sample 2), -4.21 and -4.08 mV (sample 3);
+       eight conversions); row ``code_error_mismatch``. Bisection against conversions: 6.79 and
+       6.94 mV (sample 1), 11.57 and 11.68 mV (sample 2), -4.23 and -4.19 mV (sample 3);
        ``code_error_mismatch`` met, worst 0.514 LSB.
    * - DR5
      - With the frame counter reset to cycle 0, the first frame samples with an empty boost
@@ -99,7 +100,7 @@ fc758b9, before the array was drawn.
      - medium
      - Budget from a noise-off model run.
      - ``model_sndr`` prints the noise-off SNDR and the quantization noise with the step weights:
-       60.42 / 60.38 / 60.42 dB and 0.657 / 0.660 / 0.652 mV at typical / slow_cold / fast_hot
+       60.43 / 60.39 / 60.43 dB and 0.657 / 0.658 / 0.652 mV at typical / slow_cold / fast_hot
        (the plan's 0.69 mV). The datasheet's error budget comes from the same runs.
    * - DR8
      - Eight frames score only seven codes, since each code appears one frame later.
@@ -130,7 +131,7 @@ fc758b9, before the array was drawn.
      - ``dac_range_v`` is a row at every corner and in every mismatch sample.
      - Rows ``dac_range`` and ``dac_range_mismatch``, met (figures under DR1). Rows
        ``model_dnl`` and ``model_inl`` judge a ramp record that spans full scale, with a missing
-       code counted as a DNL of -1 (0.488 and 0.449 LSB at worst, no missing code).
+       code counted as a DNL of -1 (0.488 and 0.430 LSB at worst, no missing code).
    * - R3.1
      - The comparator offset takes the range margin: the input pair (1.5 by 0.25 um) gave about
        13 mV rms, and a three-sigma part at fast_hot left about 1.110 V of range.
@@ -162,7 +163,7 @@ fc758b9, before the array was drawn.
      - low
      - None needed for the codes. The switches sit beside their nodes in the drawn array.
      - ``converter`` prints the lowest and highest inner-node voltage after the supply ramp. On
-       the extracted array: 0.392 to 1.387 V at fast_hot, 0.391 to 1.394 V at typical, 0.552 to
+       the extracted array: 0.391 to 1.387 V at fast_hot, 0.391 to 1.394 V at typical, 0.552 to
        1.322 V at slow_cold, and at fast_hot on 1.62 V 0.394 to 1.388 V (``make crossings``), inside
        the 0.2 to 1.98 V where no junction conducts at 125 C and no device is over its rating.
 

@@ -137,9 +137,9 @@ estimate inside the weighted sum is then about ten times too high.
 
 ## Results
 
-Figures from the spec tables of `.ci/run` on a clean clone of commit e9c7bec (`make test`, which
+Figures from the spec tables of `.ci/run` on a clean clone of commit 457e383 (`make test`, which
 runs `signoff run signoff/wl_dac.toml -j 8`, verdict SIGNOFF PASS, and `signoff run
-signoff/wacon_ladder.toml -j 8`, verdict SIGNOFF PASS). wl_dac is simulated from its extracted
+signoff/wacon_ladder.toml -j 8`, verdict SIGNOFF PASS; 18 minutes on 8 cores, 98 CPU minutes). wl_dac is simulated from its extracted
 layout (capacitance only) in every bench that contains it; the samplers, the comparator and the
 rest of the core are schematics with estimated wire loads, and the model takes its parameters from
 them in the same run. The datasheet (doc/datasheet.rst) has the error budget, the power and the
@@ -150,14 +150,14 @@ curves.
 | code_error_typical: eight DC inputs, calibrated | at most 1.5 LSB | 0.514 LSB, typical | transistors, extracted array |
 | code_error: the same, every corner | at most 3 LSB | 0.857 LSB, slow_cold and fast_hot | transistors, extracted array |
 | code_error_mismatch: three mismatch samples | at most 1.5 LSB | 0.514 LSB, every sample | transistors, extracted array |
-| model_agreement: model, noise off, against transistors | at most 1 LSB | 1 LSB, every corner | model and transistors |
+| model_agreement: model, noise off, against transistors | at most 1 LSB | 1 LSB, every corner and sample 2 | model and transistors |
 | power: analog blocks and reference charge | at most 300 uW | 54.4 uW, typical | transistors, extracted array |
 | comparator_delay at 2.3 mV overdrive | at most 8 ns | 0.854 ns, slow_cold at 125 C | schematic |
 | comparator_noise, input-referred, an estimate from .noise | at most 0.5 mV | 0.245 mV, fast_hot | schematic |
-| model_dnl: five mismatch samples, calibrated | at most 0.6 LSB | 0.488 LSB, sample 4 | model, extracted array |
-| model_inl: five mismatch samples, calibrated | at most 1 LSB | 0.449 LSB, sample 5 | model, extracted array |
-| model_sndr: -1 dBFS near 0.45 fs, every corner | at least 56 dB | 59.67 dB, fast_hot | model, extracted array |
-| model_sndr_stretch | at least 59 dB | 59.67 dB, fast_hot | model, extracted array |
+| model_dnl: five mismatch samples, calibrated | at most 0.6 LSB | 0.488 LSB, sample 5 | model, extracted array |
+| model_inl: five mismatch samples, calibrated | at most 1 LSB | 0.430 LSB, sample 5 | model, extracted array |
+| model_sndr: -1 dBFS near 0.45 fs, every corner | at least 56 dB | 59.66 dB, fast_hot | model, extracted array |
+| model_sndr_stretch | at least 59 dB | 59.66 dB, fast_hot | model, extracted array |
 | sampler_sfdr_stretch near Nyquist | at least 70 dB | 108.8 dB, typical | schematic |
 | logic_bench: failed checks | at most 0 | 0 of 21926 | Icarus, RTL in the model |
 | logic_reset: unknown outputs after reset | at most 0 | 0 | Icarus, RTL |
@@ -168,18 +168,18 @@ curves.
 | dac_step_match (own row) | at most 1 % | 0.174 %, fast_hot | extracted |
 | dac_radix_low / dac_radix_high (own rows) | 1.85 to 1.92 | 1.8732 slow_cold / 1.9128 fast_hot | extracted |
 | join_charge (own rows, three corners and two supply crossings) | at most 0.15 fC | 0.126 fC, slow_cold | transistors, extracted array |
-| dac_range, every corner (own row) | at least 1.112 V | 1.1129 V, fast_hot | transistors, extracted array |
-| dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1123 V, sample 2 (11.6 mV of offset) | transistors, extracted array |
+| dac_range, every corner (own row) | at least 1.112 V | 1.1130 V, fast_hot | transistors, extracted array |
+| dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1126 V, sample 2 (11.6 mV of offset) | transistors, extracted array |
 
 The raw figures with nominal radix-1.8 weights are printed beside the calibrated ones and have no
-row: a code error of 30.1 to 40.1 LSB, a DNL of 1.46 LSB and an INL of 24.8 LSB at worst, and an
-SNDR of 30.2 dB at fast_hot. The two range rows are met with little to spare (0.9 mV at fast_hot
-and 0.3 mV in sample 2), and the design review (doc/design_review.rst) records that a part whose
+row: a code error of 30.1 to 40.1 LSB, a DNL of 1.47 LSB and an INL of 24.8 LSB at worst, and an
+SNDR of 30.2 dB at fast_hot. The two range rows are met with little to spare (1.0 mV at fast_hot
+and 0.6 mV in sample 2), and the design review (doc/design_review.rst) records that a part whose
 comparator offset lies three sigma out would miss the range at fast_hot.
 
 Three planted faults are caught in that run: the comparator's input pair on one input
 (comparator_delay), the buffer of the n ladder's node-3 a line fed from na2, which leaves a gap in
-the ladder that calibration cannot close (model_sndr, 42.4 dB at typical), and the ladder lines of
+the ladder that calibration cannot close (model_sndr, 42.0 to 42.6 dB at the three corners), and the ladder lines of
 each node set one decision late (logic_bench). Two more, in signoff/wl_dac.toml, are caught by
 LVS against the drawn array.
 
@@ -196,7 +196,7 @@ make test        # builds the logic from source, runs the Python tests and signo
 
 `make converter` characterises the core, calibrates it through the model and converts the eight
 inputs on transistors, printing each frame's code and every figure of the converter bench (about
-15 minutes on one core). It ends with status 0 when every figure of the bench was measured.
+5 minutes on one core). It ends with status 0 when every figure of the bench was measured.
 
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
 are make targets:
