@@ -84,6 +84,15 @@ beside them.
 | model_linearity | 81920 conversions of a ramp over +-1.3 V (66 a code), calibrated | dnl_lsb, inl_lsb, missing codes (each a DNL of -1), the raw and noise-off figures |
 | converter | the eight DC inputs on transistors, and in the model with its noise off and the same pins | model_error_lsb beside the code errors |
 
+The estimator's tests (tests/test_estimator.py) plant unequal weights in synthetic records in both
+orders of a pattern. With inputs at the centre of each decision cell the fit returns every weight
+and the offset within 1e-6 LSB. On a quantised ramp it returns every weight within 0.1 LSB, and
+the offset within 0.1 LSB for one order only: for the reversed pattern the offset lands 0.104 LSB
+away, because the residue after the last step is not spread evenly over its cell. That case stays
+in as a listed miss (a strict xfail). A weight planted at twice or half its nominal value comes
+back within 0.1 LSB, a doubled ladder step, which ties two decisions, makes the fit fail and name
+them, and a truncated or non-numeric record file fails with the file and line.
+
 ## Control logic
 
 The logic bench (tests/logic/wl_sar_check_tb.sv, `python3 -m wacon.logic_bench`) runs wl_sar
