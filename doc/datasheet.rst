@@ -204,6 +204,22 @@ on that extracted array and schematic core in the same run. The corners are typi
      - 0.15 fC
      - 0.126 fC, slow_cold
      - transistors, extracted array
+   * - Logic bench around the model: failed checks
+     - 0
+     - 0 of 21926
+     - RTL in the model, Icarus
+   * - Reset test: outputs unknown or out of order after reset
+     - 0
+     - 0
+     - RTL, Icarus
+   * - Routed logic: violations after detailed routing
+     - 0
+     - 0
+     - routed layout
+   * - Routed logic, 5% derate: setup and hold slack at the slow and fast corners
+     - 0 ns
+     - 0.120 ns (hold, fast)
+     - routed layout
 
 The DAC range rows are met with little margin (1.0 mV at fast_hot and 0.6 mV in sample 2). A part
 whose comparator offset lies three sigma out (about 20 mV) would have about 1.093 V of range at
