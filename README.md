@@ -205,7 +205,9 @@ make test        # builds the logic from source, runs the Python tests and signo
 
 `make converter` characterises the core, calibrates it through the model and converts the eight
 inputs on transistors, printing each frame's code and every figure of the converter bench (about
-5 minutes on one core). It ends with status 0 when every figure of the bench was measured.
+5 minutes on one core). It ends with status 0 when the bench's rows at typical are met. On a
+clean clone of commit eebe235 it did so, with code_error 0.514 LSB, model_agreement 1 LSB,
+power 54.4 uW and dac_range 1.1226 V.
 
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
 are make targets:
