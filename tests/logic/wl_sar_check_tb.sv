@@ -55,41 +55,21 @@ module wl_sar_check_tb;
         end
     endtask
 
-    // model parameters
+    // model parameters, as the model read them
     real step_one [1:11];
     real step_zero[1:11];
     real gain;
     real input_offset;
 
-    task automatic read_parameters(input string path);
-        int    file;
-        int    node;
-        int    found;
-        string name;
-        real   value;
-
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "wl_sar_check_tb: cannot open %s", path);
-        found = 0;
-        while ($fscanf(file, "%s %f", name, value) == 2) begin
-            if ($sscanf(name, "step_one%d", node) == 1 && node >= 1 && node <= 11) begin
-                step_one[node] = value;
-                found++;
-            end else if ($sscanf(name, "step_zero%d", node) == 1 && node >= 1 && node <= 11) begin
-                step_zero[node] = value;
-                found++;
-            end else if (name == "gain") begin
-                gain = value;
-                found++;
-            end else if (name == "input_offset") begin
-                input_offset = value;
-                found++;
-            end else if ((name == "ktc_on" || name == "comparator_on") && value != 0) begin
-                $fatal(1, "wl_sar_check_tb: %s is set in %s, and the decisions can only be predicted without noise", name, path);
-            end
+    task automatic take_parameters;
+        if (converter.ktc_on != 0 || converter.comparator_on != 0)
+            $fatal(1, "wl_sar_check_tb: the model's noise is on, and the decisions can only be predicted without it");
+        for (int k = 1; k <= 11; k++) begin
+            step_one[k]  = converter.step_one[k];
+            step_zero[k] = converter.step_zero[k];
         end
-        $fclose(file);
-        if (found != 24) $fatal(1, "wl_sar_check_tb: %0d of the 22 steps, gain and input_offset in %s", found, path);
+        gain         = converter.gain;
+        input_offset = converter.input_offset;
     endtask
 
     // pins
@@ -363,7 +343,6 @@ module wl_sar_check_tb;
     end
 
     // sets
-    string       parameter_file;
     string       pins_file;
     logic [1:12] decided;
     int          edge_sum;
@@ -380,11 +359,13 @@ module wl_sar_check_tb;
         vin = 0;
         weights = '0;
         offset = '0;
-        if (!$value$plusargs("parameters=%s", parameter_file)) $fatal(1, "wl_sar_check_tb: no +parameters=FILE");
         if (!$value$plusargs("pins=%s", pins_file)) $fatal(1, "wl_sar_check_tb: no +pins=FILE");
         if (!$value$plusargs("vcd=%s", vcd_path)) $fatal(1, "wl_sar_check_tb: no +vcd=FILE");
-        read_parameters(parameter_file);
         read_pins(pins_file);
+
+        // the model loads its parameters in its own initial block at time zero
+        #0;
+        take_parameters();
 
         // offset near the top of its range, so that most sums saturate at 1023
         short_list();
