@@ -98,9 +98,8 @@ Calibration
 The weights are fitted in a foreground calibration. They move with process, supply and temperature
 (the first weight is 509.0 LSB at slow_cold and 504.0 LSB at fast_hot in the runs below), so every
 row is judged with weights fitted at its own corner. A ramp over full scale (4096 conversions from
--1.08 V to +1.08 V) is converted,
-and the raw decisions are fitted by least squares to the ideal code of each input for the twelve
-weights and the offset (``wacon/estimator.py``). Records whose decisions are all ones or all zeros
+-1.08 V to +1.08 V) is converted, and the raw decisions are fitted by least squares to the ideal
+code of each input for the twelve weights and the offset (``wacon/estimator.py``). Records whose decisions are all ones or all zeros
 are beyond the ladder's range and are dropped. The fitted values are written to the weights and
 offset pins in Q10.4.
 

@@ -46,12 +46,15 @@ def sampler_deck(run):
 def tracking(found, where):
     """(on-resistance, sampled capacitance) a side from the step's charge and the area under its settling."""
     results = []
-    for side in "pn":
+    for side, sign in (("p", 1), ("n", -1)):
         charge, area, before, after = ngspice.need(found, [f"charge_{side}", f"area_{side}", f"before_{side}", f"after_{side}"], where)
         moved = after - before
-        if abs(moved) < 0.9 * TRACK_STEP / 2:
-            raise ngspice.SimulationError(f"{where}: the {side} top plate moved {moved * 1e3:.1f} mV for a {TRACK_STEP * 500:g} mV step")
-        capacitance = abs(charge / moved)
+        if sign * moved < 0.9 * TRACK_STEP / 2:
+            raise ngspice.SimulationError(f"{where}: the {side} top plate moved {moved * 1e3:+.1f} mV for a "
+                                          f"{sign * TRACK_STEP * 500:+g} mV step")
+        if charge * moved <= 0:
+            raise ngspice.SimulationError(f"{where}: the {side} input's charge flows against its step")
+        capacitance = charge / moved
         tau = (after * WINDOW - area) / moved
         results.append((tau / capacitance - SOURCE_OHMS, capacitance))
     r_on = sum(result[0] for result in results) / 2

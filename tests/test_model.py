@@ -1,0 +1,66 @@
+import math
+
+import numpy as np
+import pytest
+
+from wacon import model, ngspice
+from wacon.model_sndr import COUNT, CYCLES, noise_power
+
+R_ON = 170.0
+CAPACITANCE = 713e-15
+
+
+def step_reads(r_on=R_ON, capacitance=CAPACITANCE, swap=False):
+    """Exact reads of a first-order step through the source and the switch, both sides."""
+    tau = (model.SOURCE_OHMS + r_on) * capacitance
+    found = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        step = sign * model.TRACK_STEP / 2
+        settled = 1 - math.exp(-model.WINDOW / tau)
+        found |= {f"before_{side}": 0.9, f"after_{side}": 0.9 + step * settled,
+                  f"area_{side}": 0.9 * model.WINDOW + step * (model.WINDOW - tau * settled),
+                  f"charge_{side}": capacitance * step * settled}
+    if swap:
+        for name in ("before", "after", "area", "charge"):
+            found[f"{name}_p"], found[f"{name}_n"] = found[f"{name}_n"], found[f"{name}_p"]
+    return found
+
+
+def test_tracking_recovers_the_switch_and_the_capacitance():
+    r_on, capacitance = model.tracking(step_reads(), "here")
+    assert r_on == pytest.approx(R_ON, rel=1e-3)
+    assert capacitance == pytest.approx(CAPACITANCE, rel=1e-6)
+
+
+@pytest.mark.parametrize("r_on, capacitance", [(2 * R_ON, CAPACITANCE), (R_ON, 2 * CAPACITANCE)])
+def test_tracking_sees_a_factor_of_two(r_on, capacitance):
+    found_r, found_c = model.tracking(step_reads(r_on, capacitance), "here")
+    assert found_r == pytest.approx(r_on, rel=1e-3)
+    assert found_c == pytest.approx(capacitance, rel=1e-6)
+
+
+def test_tracking_fails_on_swapped_sides():
+    with pytest.raises(ngspice.SimulationError, match="moved"):
+        model.tracking(step_reads(swap=True), "here")
+
+
+def test_tracking_fails_on_charge_against_the_step():
+    found = step_reads()
+    found["charge_n"] = -found["charge_n"]
+    with pytest.raises(ngspice.SimulationError, match="against"):
+        model.tracking(found, "here")
+
+
+def test_tracking_fails_on_a_missing_read():
+    found = step_reads()
+    del found["area_n"]
+    with pytest.raises(ngspice.SimulationError, match="area_n"):
+        model.tracking(found, "here")
+
+
+def test_noise_power_of_a_known_spur():
+    time = np.arange(COUNT)
+    signal = 400 * np.sin(2 * np.pi * CYCLES * time / COUNT)
+    for amplitude in (3.0, 1.5):
+        spur = amplitude * np.sin(2 * np.pi * 1001 * time / COUNT + 0.3)
+        assert noise_power(512 + signal + spur) == pytest.approx(amplitude ** 2 / 2, rel=1e-6)
