@@ -290,4 +290,4 @@ Run time of the core's transients
    0.1 ns differed by up to 166 uV and those at 0.5 ns by up to 119 uV (node 1 both), so the
    readings are limited by the default tolerances rather than by the step. The converter, the
    steps deck and the bisection now use 0.5 ns, and ``.ci/run`` on commit 457e383 took 18 minutes
-   on 8 cores (98 CPU minutes).
+   on 8 cores (98 CPU minutes). On commit a41c26b, held to 2 cores, it took 54 minutes.

@@ -194,6 +194,9 @@ LVS against the drawn array.
 
 Nothing is open in signoff/pending.
 
+The same figures came from `.ci/run` on clean clones of the later commits a41c26b (21 minutes on 8
+cores, and 54 minutes with the run held to 2 cores) and ddf3efd (22 minutes held to 6 cores).
+
 ## Use
 
 Set-up on a fresh machine needs two commands, from the repository root:
