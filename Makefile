@@ -21,7 +21,7 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim model lint synth layout layout-png \
+.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread range-spread cosim model lint synth layout layout-png \
         datasheet-plots logic-reset logic-flow logic-power clean FORCE
 
 all: build
@@ -103,6 +103,18 @@ offset-spread: layout
 	    --samples $(OFFSET_SAMPLES) > $(OFFSET_OUT)/spread.part
 	mv $(OFFSET_OUT)/spread.part $(OFFSET_OUT)/spread.md
 	cat $(OFFSET_OUT)/spread.md
+
+# DAC range of the core over fixed mismatch seeds at fast_hot, where the span is shortest
+RANGE_OUT ?= build/range-spread
+RANGE_SAMPLES ?= 30
+
+range-spread: layout
+	signoff sim $(CONFIG) ladder_range --corner fast_hot --samples $(RANGE_SAMPLES) -j $(REVIEW_JOBS) \
+	    --out $(RANGE_OUT) > $(RANGE_OUT).log 2>&1; echo $$? > $(RANGE_OUT).status
+	python3 -m wacon.spread corners $(RANGE_OUT) ladder_range dac_range_v --corners fast_hot \
+	    --samples $(RANGE_SAMPLES) --unit V --floor 1.112 > $(RANGE_OUT)/spread.md; \
+	    status=$$?; cat $(RANGE_OUT)/spread.md; exit $$status
+	@[ "$$(cat $(RANGE_OUT).status)" = 0 ]
 
 
 # control logic: reset test, flow to a routed layout, and power from a VCD

@@ -51,6 +51,30 @@ def test_offset_sign():
         codes.input_offset(records, inputs[:1], weights, 0.0)
 
 
+WEIGHTS = [300.0, 160.0, 85.0, 45.0, 24.0, 13.0, 7.0, 3.75, 2.0, 1.0625, 0.5625, 0.3125]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sum_difference_finds_the_widest_pair(swap):
+    first = [[1] + [0] * 11, [0, 1] + [0] * 10, [0] * 11 + [1]]
+    second = [[1] + [0] * 11, [0, 0, 1] + [0] * 9, [0] * 12]
+    if swap:
+        first, second = second, first
+    # 160 against 85 in the second pair, 0.3125 in the third
+    assert codes.sum_difference(first, second, WEIGHTS, -12.5) == pytest.approx(75.0)
+    assert codes.sum_difference(first[2:], second[2:], WEIGHTS, 7.0) == pytest.approx(0.3125)
+    assert codes.sum_difference(first, first, WEIGHTS, 3.0) == 0
+
+
+def test_sum_difference_needs_matching_records():
+    with pytest.raises(ValueError, match="records"):
+        codes.sum_difference([[0] * 12], [[0] * 12, [1] * 12], WEIGHTS, 0.0)
+    with pytest.raises(ValueError, match="records"):
+        codes.sum_difference([], [], WEIGHTS, 0.0)
+    with pytest.raises(ValueError, match="decisions"):
+        codes.sum_difference([[0] * 11], [[0] * 12], WEIGHTS, 0.0)
+
+
 def test_power_counts_every_source():
     assert codes.power([(1.8, -50e-6), (1.5, -10e-6), (0.3, 20e-6)]) == pytest.approx(90e-6 + 15e-6 + 6e-6)
     with pytest.raises(ValueError):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wacon import model, ngspice
-from wacon.model_sndr import COUNT, CYCLES, noise_power
+from wacon.model_sndr import COUNT, CYCLES, budget_error, noise_power
 
 R_ON = 170.0
 CAPACITANCE = 713e-15
@@ -64,3 +64,15 @@ def test_noise_power_of_a_known_spur():
     for amplitude in (3.0, 1.5):
         spur = amplitude * np.sin(2 * np.pi * 1001 * time / COUNT + 0.3)
         assert noise_power(512 + signal + spur) == pytest.approx(amplitude ** 2 / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("budget, whole", [(1.01, 1.0), (0.99, 1.0)])
+def test_budget_error_either_way(budget, whole):
+    assert budget_error(budget, whole) == pytest.approx(1.0)
+    assert budget_error(2 * whole, whole) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("whole", [0.0, -1.0, float("nan")])
+def test_budget_error_needs_a_whole_record(whole):
+    with pytest.raises(ValueError, match="whole"):
+        budget_error(1.0, whole)

@@ -57,6 +57,22 @@ def test_spread_of_a_known_set():
     assert spread.summary([2 * value for value in values])["sigma"] == pytest.approx(2 * figures["sigma"])
 
 
+def test_three_sigma_low_of_a_known_set():
+    values = [4.0, -2.0, 1.0, 7.0, -5.0]
+    assert spread.three_sigma_low(values) == pytest.approx(1.0 - 3 * (90 / 4) ** 0.5)
+    assert spread.three_sigma_low(values[::-1]) == pytest.approx(spread.three_sigma_low(values))
+    assert spread.three_sigma_low([1.12, 1.12]) == pytest.approx(1.12)
+
+
+def test_floor_fails_below_three_sigma(tmp_path, capsys):
+    write_samples(tmp_path, "fast_hot", [1.120, 1.118, 1.122])
+    arguments = ["corners", str(tmp_path), "offset", "offset_mv", "--corners", "fast_hot", "--samples", "3", "--unit", "V"]
+    assert spread.main(arguments + ["--floor", "1.112"]) == 0
+    assert "1.1140 V against 1.112 V, met" in capsys.readouterr().out
+    assert spread.main(arguments + ["--floor", "1.115"]) == 1
+    assert "missed" in capsys.readouterr().out
+
+
 def test_spread_needs_finite_values():
     with pytest.raises(spread.SpreadError):
         spread.summary([1.0])
@@ -100,3 +116,45 @@ def test_last_printed_value_counts(tmp_path):
     assert spread.read_figure(log, "offset_mv") == -0.25
     with pytest.raises(spread.SpreadError, match="offset_high_mv"):
         spread.read_figure(log, "offset_high_mv")
+
+
+def measured(step_one, step_zero, gain=0.9, threshold=0.0):
+    return {"step_one": step_one, "step_zero": step_zero, "gain": gain, "threshold": threshold}
+
+
+def test_range_is_the_span_over_the_gain():
+    ladder = characterise.dac_range(measured([0.6, 0.3, 0.108], [0.5, 0.4, 0.108]))
+    assert ladder["span_one"] == pytest.approx(1.12) and ladder["span_zero"] == pytest.approx(1.12)
+    assert ladder["range"] == pytest.approx(1.12)
+    assert characterise.dac_range(measured([0.504], [0.504], gain=0.45))["range"] == pytest.approx(1.12)
+
+
+@pytest.mark.parametrize("one, zero, side", [(1.008, 1.035, "one"), (1.035, 1.008, "zero")])
+def test_range_takes_the_shorter_side(one, zero, side):
+    ladder = characterise.dac_range(measured([one], [zero], gain=0.9))
+    assert ladder["range"] == pytest.approx(min(one, zero) / 0.9)
+    assert ladder["range"] == pytest.approx(ladder[f"span_{side}"])
+
+
+def test_offset_takes_range_from_the_ones():
+    # a threshold of -5 mV is an offset of +5 mV, which the decisions of 1 must cover
+    ladder = characterise.dac_range(measured([1.0], [1.0], gain=1.0, threshold=-5e-3))
+    assert ladder["offset"] == pytest.approx(5e-3)
+    assert ladder["range"] == pytest.approx(0.995)
+    flipped = characterise.dac_range(measured([1.0], [1.0], gain=1.0, threshold=5e-3))
+    assert flipped["range"] == pytest.approx(0.995)
+    assert characterise.dac_range(measured([1.0], [1.02], gain=1.0, threshold=-5e-3))["range"] == pytest.approx(0.995)
+    assert characterise.dac_range(measured([1.02], [1.0], gain=1.0, threshold=-5e-3))["range"] == pytest.approx(1.005)
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.9, float("nan")])
+def test_range_needs_a_positive_gain(gain):
+    with pytest.raises(ValueError, match="gain"):
+        characterise.dac_range(measured([1.0], [1.0], gain=gain))
+
+
+def test_range_needs_every_figure():
+    broken = measured([1.0], [1.0])
+    del broken["threshold"]
+    with pytest.raises(KeyError, match="threshold"):
+        characterise.dac_range(broken)

@@ -1,11 +1,11 @@
 """Characterisation of the core in the conversion's own mismatch draw.
 
 Each deck here has the core as its first instance, exactly as the conversion deck does, so that
-ngspice hands every device of the core the same mismatch draw in all three runs."""
+ngspice hands every device of the core the same mismatch draw in every run."""
 
 from . import ngspice, stimulus
 from .bench import supplies
-from .core import TIME_STEP, core_instance, input_sources
+from .core import TIME_STEP, TOLERANCES, core_instance, input_sources
 
 SMALL_VOLTS = 0.02
 DWELL = 40e-9
@@ -13,9 +13,6 @@ TRIM_SPAN = 0.08
 TRIM_ROUNDS = 13
 # the first six nodes move the top plates so far that the preamplifier's input capacitance changes
 NULLED_NODES = range(1, 7)
-# top-plate differential per node, from the typical corner, to aim each nulled sample
-EXPECTED_STEP = [0.531 / 1.887 ** index for index in range(11)]
-EXPECTED_GAIN = 0.975
 
 
 def _track(lines, start, track=250e-9):
@@ -26,52 +23,81 @@ def _track(lines, start, track=250e-9):
     return start + track
 
 
-def steps_deck(run):
-    """Every step read with the top plates near balance, where the thresholds lie.
+class _Samples:
+    """Track phases one after another, with the input that each one samples."""
 
-    Small inputs give the gain and the sampling offset. The last five nodes are moved both ways from a
-    balanced sample. Each of the first six is moved from a sample that it brings back to balance, and
-    its step follows from the gain, the sampled input and where the top plates end."""
-    lines = stimulus.core_lines()
-    inputs, reads, nulled = [], {}, []
-    time = 20e-9
+    def __init__(self):
+        self.lines = stimulus.core_lines()
+        self.inputs = []
+        self.time = 20e-9
 
-    def track(volts):
-        nonlocal time
-        inputs.append((time - 10e-9 if inputs else 0.0, volts))
-        held = _track(lines, time)
-        time = held + 40e-9
+    def track(self, volts, hold):
+        self.inputs.append((self.time - 10e-9 if self.inputs else 0.0, volts))
+        held = _track(self.lines, self.time)
+        self.time = held + hold
         return held
 
-    for name, volts in (("plus", SMALL_VOLTS), ("minus", -SMALL_VOLTS)):
-        reads[name] = track(volts) + 30e-9
-    reads["zero"] = track(0.0) + 30e-9
-    small = stimulus.NODES[-5:]
-    toggles, time = stimulus.step_sequence(lines, time, DWELL, small)
-    time += DWELL
-    for node in NULLED_NODES:
-        for decision in (1, 0):
-            volts = (1 if decision else -1) * EXPECTED_STEP[node - 1] / EXPECTED_GAIN
-            held = track(volts)
-            moved = stimulus.pattern(node, decision)
-            lines.set(held + 20e-9, moved)
-            nulled.append((node, decision, volts, held + 20e-9 + 0.95 * DWELL))
-            lines.set(held + 20e-9 + DWELL, {name: stimulus.INITIAL[name[:2]] for name in moved})
-            time = held + 20e-9 + 2 * DWELL
+    def cards(self, run, title):
+        return [title, *run.includes("wl_adc"), core_instance(), *supplies(), *input_sources(self.inputs),
+                *self.lines.logic_sources(), TOLERANCES, f".tran {TIME_STEP} {self.time:.6g}"]
 
-    cards = ["core steps", *run.includes("wl_adc"), core_instance(), *supplies(), *input_sources(inputs),
-             *lines.sources(), f".tran {TIME_STEP} {time:.6g}"]
 
-    def read(name, at):
-        return [f".meas tran {name}_p find v(xadc.topp) at={at:.6g}", f".meas tran {name}_n find v(xadc.topn) at={at:.6g}"]
+def _read(name, at):
+    return [f".meas tran {name}_p find v(xadc.topp) at={at:.6g}", f".meas tran {name}_n find v(xadc.topn) at={at:.6g}"]
 
+
+def steps_deck(run):
+    """Gain, sampling offset and every step, each node moved both ways from a balanced sample.
+
+    The gain is read where the conversion makes its first decision, half a clock period after the
+    sampling instant, and the lines have the logic's edges. The first six steps move the top plates
+    far from balance, so they serve only to aim the nulled deck."""
+    samples = _Samples()
+    first_decision = 0.5 / run.fclk
+    reads = {}
+    for name, volts in (("plus", SMALL_VOLTS), ("minus", -SMALL_VOLTS), ("zero", 0.0)):
+        reads[name] = samples.track(volts, first_decision + 10e-9) + first_decision
+    toggles, samples.time = stimulus.step_sequence(samples.lines, samples.time, DWELL)
+    samples.time += DWELL
+
+    cards = samples.cards(run, "core steps")
     for name, at in reads.items():
-        cards += read(name, at)
+        cards += _read(name, at)
     for node, decision, before, after in toggles:
-        cards += read(f"b{node}_{decision}", before) + read(f"a{node}_{decision}", after)
-    for node, decision, _, after in nulled:
-        cards += read(f"null{node}_{decision}", after)
-    return "\n".join(cards + [".end", ""]), toggles, nulled
+        cards += _read(f"b{node}_{decision}", before) + _read(f"a{node}_{decision}", after)
+    return "\n".join(cards + [".end", ""]), toggles
+
+
+def nulled_deck(run, aims):
+    """Each of the first six nodes moved from a sample that it brings back to balance.
+
+    aims maps (node, decision) to the input to sample. The node moves one clock period after the
+    sampling instant and is read half a period later, as in the conversion."""
+    samples = _Samples()
+    period = 1 / run.fclk
+    nulled = []
+    for (node, decision), volts in aims.items():
+        held = samples.track(volts, 2 * period + DWELL)
+        moved = stimulus.pattern(node, decision)
+        samples.lines.set(held + period, moved)
+        nulled.append((node, decision, volts, held + 1.5 * period))
+        samples.lines.set(held + 2 * period, {name: stimulus.INITIAL[name[:2]] for name in moved})
+
+    cards = samples.cards(run, "core nulled steps")
+    for node, decision, _, at in nulled:
+        cards += _read(f"null{node}_{decision}", at)
+    return "\n".join(cards + [".end", ""]), nulled
+
+
+def nulled_aims(step_one, step_zero, gain, sampled_offset, nodes=NULLED_NODES):
+    """The input that each nulled move brings back to balance, from this run's own first readings."""
+    if not gain > 0:
+        raise ValueError(f"the gain {gain:g} is not positive")
+    aims = {}
+    for node in nodes:
+        aims[(node, 1)] = (step_one[node] - sampled_offset) / gain
+        aims[(node, 0)] = -(step_zero[node] + sampled_offset) / gain
+    return aims
 
 
 def offset_deck(run):
@@ -85,7 +111,7 @@ def offset_deck(run):
     cards = ["core offset", *run.includes("wl_adc"), core_instance(), *supplies(),
              f"vinp vinp_source 0 dc {high}", "rinp vinp_source vinp 1000",
              f"vinn vinn_source 0 dc {low}", "rinn vinn_source vinn 1000",
-             *lines.sources(),
+             *lines.logic_sources(), TOLERANCES,
              ".control",
              f"let low = {-TRIM_SPAN}",
              f"let high = {TRIM_SPAN}",
@@ -136,28 +162,49 @@ def bisection(run):
     return read_bisection(ngspice.run(path), path)
 
 
+def _differential(found, name, where):
+    top_p, top_n = ngspice.need(found, [f"{name}_p", f"{name}_n"], where)
+    return top_p - top_n
+
+
 def characterise(run):
     """Measured steps, gain and threshold, each from a run whose first instance is the core."""
-    text, toggles, nulled = steps_deck(run)
+    text, toggles = steps_deck(run)
     path = run.folder / "steps.sp"
     path.write_text(text)
     found = ngspice.values(ngspice.run(path))
 
-    def differential(name):
-        top_p, top_n = ngspice.need(found, [f"{name}_p", f"{name}_n"], path)
-        return top_p - top_n
-
-    gain = (differential("plus") - differential("minus")) / (2 * SMALL_VOLTS)
-    sampled_offset = differential("zero")
+    gain = (_differential(found, "plus", path) - _differential(found, "minus", path)) / (2 * SMALL_VOLTS)
+    sampled_offset = _differential(found, "zero", path)
     step_one, step_zero = {}, {}
     for node, decision, before, after in toggles:
-        move = differential(f"a{node}_{decision}") - differential(f"b{node}_{decision}")
+        move = _differential(found, f"a{node}_{decision}", path) - _differential(found, f"b{node}_{decision}", path)
         (step_one if decision else step_zero)[node] = -move if decision else move
+
+    text, nulled = nulled_deck(run, nulled_aims(step_one, step_zero, gain, sampled_offset))
+    path = run.folder / "nulled.sp"
+    path.write_text(text)
+    found = ngspice.values(ngspice.run(path))
     for node, decision, volts, _ in nulled:
-        move = differential(f"null{node}_{decision}") - (gain * volts + sampled_offset)
+        move = _differential(found, f"null{node}_{decision}", path) - (gain * volts + sampled_offset)
         (step_one if decision else step_zero)[node] = -move if decision else move
     nodes = sorted(step_one)
 
     threshold, _, _ = bisection(run)
     return {"gain": gain, "step_one": [step_one[node] for node in nodes], "step_zero": [step_zero[node] for node in nodes],
             "threshold": threshold, "sampled_offset": sampled_offset}
+
+
+def dac_range(measured):
+    """The ladder's span each way less the front end's offset, in volts.
+
+    The offset is the negative of the input at which the first decision flips. A positive offset
+    eats into the span that decisions of 1 cover and adds to the other side."""
+    gain = measured["gain"]
+    if not gain > 0:
+        raise ValueError(f"the gain {gain:g} is not positive")
+    span_one = sum(measured["step_one"]) / gain
+    span_zero = sum(measured["step_zero"]) / gain
+    offset = -measured["threshold"]
+    return {"span_one": span_one, "span_zero": span_zero, "offset": offset,
+            "range": min(span_one - offset, span_zero + offset)}

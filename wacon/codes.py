@@ -26,6 +26,13 @@ def raw_codes(records):
     return [min(1023, max(0, math.floor(estimate(bits, weights, offset) + 0.5))) for bits in records]
 
 
+def sum_difference(first, second, weights, offset):
+    """Largest distance, in LSB, between the unrounded weighted sums of two records of the same inputs."""
+    if len(first) != len(second) or not first:
+        raise ValueError(f"{len(first)} records against {len(second)}")
+    return max(abs(estimate(one, weights, offset) - estimate(other, weights, offset)) for one, other in zip(first, second))
+
+
 def input_offset(records, inputs, weights, offset):
     """Mean input-referred offset, in volts, that the decisions show against the known inputs.
 

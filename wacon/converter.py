@@ -5,7 +5,8 @@ import sys
 
 from . import codes, model, ngspice, stimulus, weights
 from .bench import Run, supplies
-from .core import TIME_STEP, core_instance, input_sources
+from .characterise import dac_range
+from .core import TIME_STEP, TOLERANCES, core_instance, input_sources
 
 RAMP = 200e-9
 RELEASE = 420e-9
@@ -48,7 +49,7 @@ def conversion_deck(run, library, frames=FRAMES):
              f"vrst rst_n_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vdd}})",
              "rrst rst_n_source rst_n 50",
              "* the default abstol stops the run at a clock edge, on the current of the supplies",
-             ".option abstol=1e-10 chgtol=1e-15",
+             TOLERANCES, ".options abstol=1e-10",
              ".control",
              f"tran {TIME_STEP} {stop:.6g}",
              f"meas tran vdda_current avg i(vdda) from={start:.6g} to={start + frames * 16 * period:.6g}",
@@ -117,10 +118,10 @@ def main():
     currents = ngspice.need(found, ["vdda_current", "vrefp_current", "vrefn_current", "vvcm_current", "vddd_current"], path)
     analog = codes.power(zip((run.vdd, run.vrefp, run.vrefn, run.vcm), currents[:4]))
     step_one, step_zero = measured["step_one"], measured["step_zero"]
-    span = [sum(step_one) / measured["gain"], sum(step_zero) / measured["gain"]]
-    offset_volts = -measured["threshold"]
+    ladder = dac_range(measured)
+    offset_volts = ladder["offset"]
     _, blind_offset = weights.bringup(step_one, step_zero, measured["gain"], 0.0)
-    model_codes = simulator.dc("agreement", pins, codes.INPUTS, ktc=False, comparator=False)[2]
+    _, model_decisions, model_codes = simulator.dc("agreement", pins, codes.INPUTS, ktc=False, comparator=False)
     step_codes = [weights.code(bits, *weights.fixed(step_weight, step_offset)) for bits in decisions]
     inner_low, low_node, inner_high, high_node = inner_node_range(found, INNER_NODES, path)
 
@@ -134,9 +135,11 @@ def main():
     print(f"code_error_step_weights_lsb = {codes.code_error(step_codes):.6g}")
     print(f"code_error_raw_lsb = {codes.code_error(codes.raw_codes(decisions)):.6g}")
     print(f"model_error_lsb = {max(abs(model_code - code) for model_code, code in zip(model_codes, result_codes)):.6g}")
+    pin_weights = [step / weights.FRACTION for step in pins[0]]
+    print(f"model_sum_error_lsb = {codes.sum_difference(decisions, model_decisions, pin_weights, pins[1] / weights.FRACTION):.6g}")
     print(f"power_uw = {analog * 1e6:.6g}")
     print(f"logic_buffer_uw = {abs(run.vdd * currents[4]) * 1e6:.6g}")
-    print(f"dac_range_v = {min(span[0] - offset_volts, span[1] + offset_volts):.6g}")
+    print(f"dac_range_v = {ladder['range']:.6g}")
     print(f"gain = {measured['gain']:.6g}")
     print(f"sampled_offset_mv = {measured['sampled_offset'] * 1e3:.6g}")
     print(f"offset_mv = {offset_volts * 1e3:.6g}")

@@ -21,6 +21,13 @@ def noise_power(codes):
     return float(spectrum[1:].sum() - spectrum[CYCLES])
 
 
+def budget_error(budget, whole):
+    """How far the budget's power misses the whole record's, in percent of the whole, either way."""
+    if not whole > 0:
+        raise ValueError(f"the whole record's noise power {whole:g} is not positive")
+    return 100 * abs(budget - whole) / whole
+
+
 def millivolts(power):
     return 1e3 * weights.LSB * math.sqrt(max(power, 0.0))
 
@@ -37,15 +44,19 @@ def main():
     sndr_raw = sndr_db(scores.raw_codes(decisions), CYCLES)
 
     # error budget, one source at a time
+    # The noise-off record with the fitted weights holds quantization and the weight residue
+    # together. The residue is its difference from the same decisions scored with the step
+    # weights, so it can be negative where the fit trims the smallest weights.
     _, quiet_decisions, quiet_codes = simulator.sine("quiet", pins, AMPLITUDE, CYCLES, COUNT, ktc=False, comparator=False)
     exact, exact_offset = weights.bringup(measured["step_one"], measured["step_zero"], measured["gain"], measured["threshold"])
     exact_pins = weights.fixed(exact, exact_offset)
     exact_codes = [weights.code(list(bits), *exact_pins) for bits in quiet_decisions]
     quiet = noise_power(quiet_codes)
     quantization = noise_power(exact_codes)
-    residue = np.asarray(quiet_decisions) @ (np.asarray(fitted) - np.asarray(exact)) + fitted_offset - exact_offset
     ktc = noise_power(simulator.sine("ktc", pins, AMPLITUDE, CYCLES, COUNT, comparator=False)[2]) - quiet
     comparator = noise_power(simulator.sine("comparator", pins, AMPLITUDE, CYCLES, COUNT, ktc=False)[2]) - quiet
+    whole = noise_power(codes)
+    budget = quiet + ktc + comparator
     signal = (AMPLITUDE / weights.LSB) ** 2 / 2
 
     print(f"calibration: {clipped} clipped records dropped")
@@ -54,13 +65,17 @@ def main():
     print(f"sndr_db = {sndr:.6g}")
     print(f"sndr_raw_db = {sndr_raw:.6g}")
     print(f"sndr_noise_off_db = {sndr_db(quiet_codes, CYCLES):.6g}")
-    for name, power in (("quantization", quantization), ("weight_residue", float(np.var(residue))),
-                        ("ktc", ktc), ("comparator", comparator)):
+    for name, power in (("noise_off", quiet), ("ktc", ktc), ("comparator", comparator)):
         print(f"{name}_mv = {millivolts(power):.6g}")
         if power > 0:
             print(f"{name}_alone_db = {10 * math.log10(signal / power):.6g}")
         else:
             print(f"{name}: no noise measurable above the noise-off record")
+    print(f"quantization_mv = {millivolts(quantization):.6g}")
+    print(f"weight_residue_mv2 = {(quiet - quantization) * (1e3 * weights.LSB) ** 2:.6g}")
+    print(f"budget_mv = {millivolts(budget):.6g}")
+    print(f"whole_record_mv = {millivolts(whole):.6g}")
+    print(f"budget_error_pct = {budget_error(budget, whole):.6g}")
     print(f"ktc_equation_mv = {1e3 * math.sqrt(2 * 1.380649e-23 * values['temperature'] / values['c_sampled']):.6g}")
     print(f"comparator_equation_mv = {1e3 * values['comparator_noise'] / values['gain']:.6g}")
     print(f"r_on_ohm = {values['r_on']:.6g}")

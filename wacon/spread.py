@@ -47,6 +47,12 @@ def summary(values):
     return {"mean": statistics.fmean(values), "sigma": statistics.stdev(values), "min": min(values), "max": max(values)}
 
 
+def three_sigma_low(values):
+    """The mean less three standard deviations, the lowest figure that a part three sigma out reaches."""
+    figures = summary(values)
+    return figures["mean"] - 3 * figures["sigma"]
+
+
 def corner_table(name, unit, corners):
     """Markdown tables of the summary and of every sample, one column a corner."""
     figures = {corner: summary([value for _, value in values]) for corner, values in corners.items()}
@@ -102,6 +108,7 @@ def main(argv=None):
     corners.add_argument("--corners", nargs="+", required=True)
     corners.add_argument("--samples", type=int, required=True)
     corners.add_argument("--unit", default="mV")
+    corners.add_argument("--floor", type=float, help="fail where the mean less three sigma lies below this")
     table = views.add_parser("samples", help="the converter's figures, one line a sample")
     table.add_argument("folder", help="the bench's folder under spec/ of a signoff sim run")
     args = parser.parse_args(argv)
@@ -109,6 +116,16 @@ def main(argv=None):
         if args.view == "corners":
             found = {corner: sample_values(args.folder, args.bench, args.figure, corner, args.samples) for corner in args.corners}
             print(corner_table(args.figure, args.unit, found), end="")
+            if args.floor is not None:
+                missed = []
+                for corner, values in found.items():
+                    low = three_sigma_low([value for _, value in values])
+                    verdict = "met" if low >= args.floor else "missed"
+                    print(f"\n{corner}: mean less three sigma {low:.4f} {args.unit} against {args.floor:g} {args.unit}, {verdict}")
+                    if low < args.floor:
+                        missed.append(corner)
+                if missed:
+                    return 1
         else:
             print(sample_table(args.folder))
     except SpreadError as error:

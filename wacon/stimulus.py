@@ -5,6 +5,8 @@ NODES = range(1, 12)
 INITIAL = {"pa": 0, "pb": 1, "na": 0, "nb": 1}
 EDGE = 1e-9
 SOURCE_OHMS = 50
+# the edges of the logic's output bridge in the conversion, which drives the core's buffers directly
+LOGIC_EDGE = 200e-12
 
 
 def dac_lines():
@@ -31,15 +33,23 @@ class Lines:
                 raise ValueError(f"{name}: change at {time:g} s is not after {history[-1][0]:g} s")
             history.append((time, level))
 
-    def sources(self, high="vdd"):
+    def sources(self, high="vdd", edge=EDGE, ohms=SOURCE_OHMS):
+        """PWL sources, each through ohms, or straight onto the line where ohms is None."""
         cards = []
         for name, history in self.events.items():
             points = [f"0 {{{high}*{history[0][1]}}}"]
             for (_, before), (time, level) in zip(history, history[1:]):
-                points.append(f"{time:.6g} {{{high}*{before}}} {time + EDGE:.6g} {{{high}*{level}}}")
-            cards.append(f"v{name} {name}_source 0 pwl({' '.join(points)})")
-            cards.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
+                points.append(f"{time:.6g} {{{high}*{before}}} {time + edge:.6g} {{{high}*{level}}}")
+            if ohms is None:
+                cards.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+            else:
+                cards.append(f"v{name} {name}_source 0 pwl({' '.join(points)})")
+                cards.append(f"r{name} {name}_source {name} {ohms}")
         return cards
+
+    def logic_sources(self):
+        """The lines as the logic drives them in the conversion."""
+        return self.sources(edge=LOGIC_EDGE, ohms=None)
 
 
 def core_lines():
