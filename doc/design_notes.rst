@@ -291,3 +291,47 @@ Run time of the core's transients
    readings are limited by the default tolerances rather than by the step. The converter, the
    steps deck and the bisection now use 0.5 ns, and ``.ci/run`` on commit 457e383 took 18 minutes
    on 8 cores (98 CPU minutes). On commit a41c26b, held to 2 cores, it took 54 minutes.
+
+Transistors steeper than the model
+   On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded
+   weighted sums ran from 0.43 LSB below to 0.34 LSB above the ideal code across the eight inputs,
+   while the model's stayed within 0.06 LSB, so the two differed by up to 0.40 LSB with the same
+   pins and the rounded codes by 1 LSB on two inputs. The error grew with the input, as a gain
+   error of about 0.08% would. The sampled charge itself is linear: with the join switches held
+   open in a scratch copy of the core, the top-plate differential over input was the same within
+   0.0005% from 20 mV to 0.97 V. The gain read on a 20 mV input, however, moved by 0.05% with the
+   simulator's tolerances (0.92107 at the defaults, 0.92153 at reltol 1e-4 and chgtol 1e-17 or
+   1e-16, 0.92139 with reltol alone) and by 0.06% between two read times at the conversion's own
+   tolerances, while the bench's line edges (1 ns through 50 ohm against the logic's 200 ps) moved
+   it by 0.014% and the comparator clock not at all. The characterisation decks and the conversion
+   now run at reltol 1e-4 and chgtol 1e-17, as the sampled-charge bench already did, the gain is
+   read half a clock period after the sampling instant where the first decision is made, and the
+   lines have the logic's edges. With that, the model and the transistors made the same twelve
+   decisions on all eight inputs (``model_sum_error_lsb`` 0, typical). The converter bench took
+   10.8 minutes on a loaded machine instead of about 5.
+
+Nulled steps aimed from constants
+   The first six steps are read from a sample that the step brings back to balance, which needs
+   the step and the gain in advance. They came from constants of an earlier typical corner
+   (0.531 V and 0.975, against 0.492 V and 0.921), which left the top plates about 9 mV from
+   balance after node 1. The steps deck now moves every node from a balanced sample first, and a
+   second deck aims the six nulled samples from those readings and this run's own gain and
+   sampling offset. The move is made one clock period after the sampling instant and read half a
+   period later, as in the conversion.
+
+Error budget that did not add up
+   The budget of ``model_sndr`` took quantization from the noise-off decisions scored with the
+   step weights (0.697 mV in all with the other parts) while the whole record held 0.685 mV,
+   because the fit trims the two smallest weights and scores the same decisions better than the
+   step weights do. The budget is now the noise-off record with the fitted weights, plus the
+   power that kT/C and the comparator each add to it alone, and the weight residue is printed as
+   the difference between the noise-off record and the same decisions scored with the step
+   weights, which can be negative. The row ``model_budget`` holds the budget's power within 1% of
+   the whole record's.
+
+Missing codes hidden by noise
+   With 1.5 LSB added to the first weight, code 513 never appears on a noise-off ramp, but noise
+   lands five conversions of the 81920-point ramp in it, so the noise-on count read none and only
+   the DNL (-0.925 LSB) showed it. ``model_linearity`` now counts missing codes on the noise-off
+   ramp as well, the row ``model_missing_codes`` holds that count at zero, and a test plants the
+   same error on an ideal ladder in the model and finds code 513 missing with noise off.
