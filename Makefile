@@ -21,7 +21,7 @@ JOBS ?= $(shell nproc)
 NOMINAL_WEIGHTS := 7288 4049 2249 1250 694 386 214 119 66 37 20 11
 NOMINAL_OFFSET := 0
 
-.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim model lint synth layout layout-png \
+.PHONY: all build converter test signoff review crossings mismatch-spread offset-spread cosim model lint synth layout layout-png lone-unit \
         datasheet-plots logic-reset logic-flow logic-power clean FORCE
 
 all: build
@@ -165,6 +165,12 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/wl_dac.py layout/wl_dac_devices.py
 	$(PYTHON_EXE) -m layout.wl_dac $@
+
+# the array's unit and trim extracted alone, against the kit's MIM model
+lone-unit:
+	$(PYTHON_EXE) -m layout.wl_dac_lone build/lone
+	signoff extract layout/wl_dac_lone.toml wl_dac_lone_unit wl_dac_lone_trim
+	python3 -m wacon.patch_coupling compare build/extracted/wl_dac_lone_unit.spice build/extracted/wl_dac_lone_trim.spice
 
 # doc/wl_dac_layout.png is made by this target and committed
 layout-png:

@@ -3,25 +3,22 @@ import pathlib
 
 import klayout.db as db
 
-from layout.wl_dac_devices import DBU, draw_driver, draw_reset_pair
 from layout import wl_dac_devices as devices
+from layout.wl_dac_devices import DBU, draw_driver, draw_reset
 
 UNIT = 8500
 GAP = 2000
 PITCH = UNIT + GAP
 BLOCKS = range(2, 12)
-
-# one node block, three columns by five rows, top row first: N and P are the ladders' bridge
-# units, p and n their shunt units (a above b), and S is left free for the p node's join.
-# The seven P units and the seven N units of a node share a centroid, column 1 and row 2.
-TEMPLATE = ["NNN",
-            "PPP",
-            "PSP",
-            "Npn",
-            "Npn"]
-
+COLUMNS = 46
 ROWS = 7
-COLUMNS = 34
+
+# Each node's block is four columns by two rows in each ladder's half. The n half is the mirror
+# image of the p half about the centre row of dummies, so both ladders see the same wiring.
+# Outer row (next to the drivers): the two bridge units that reach the node's shunts, then the
+# shunt's a and b units. Inner row: the other three bridge units, and a dummy.
+OUTER = ["bridge", "bridge", "a", "b"]
+INNER = ["bridge", "bridge", "bridge", "dummy"]
 
 LAYER = {
     "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16),
@@ -34,40 +31,98 @@ LAYER = {
     "via": (68, 44),
 }
 
-# the gap after the ring's first column and after each node block's last column is 4 um wider,
-# so that the n node's riser keeps clear of the p ladder
-LANE = 4000
-WIDE = [0] + list(range(1, 32, 3))
-# extra gap under the rows of a block, which cuts the coupling of the n rows to the p rows: 1.5 um
-# under rows 0, 2 and 3 but none between the two p bridge rows, the only spacing that keeps the
-# two ladders' centroids together both in the node blocks and in the single columns at the ends;
-# and 6 um under the last row of shunts, which carries the n node's second join
-EXTRA_BELOW = {1: 1500, 3: 1500, 4: 1500, 5: 4000}
-# and 1 um more between the columns of a block, which keeps the shunt lines clear of the other
-# ladder's plates
-INNER = 1000
 TRIM = 4000
+VIAS = {UNIT: 6, TRIM: 3}    # via3 array a side, 0.8 um pitch
 PLATE = 140        # met3 past capm
 PATCH = 500        # met4 patch inset from capm
 TAB = 600          # met3 tab into a gap; 1.34 um must stay to the next capm
-STRIP3 = 3000      # met3 join between units of one bottom net
+STRIP3 = 3000      # met3 join between dummies
 STRIP4 = 1500      # met4 join between top plates
-EXIT = 400
-RISER = 300
+LINK = 600         # met4 from a via3 to a patch
+LINE = 300         # met2 line to a driver or a reset switch
+
+# distances from the centre line, nm: inner capm edge of each row of a half, then the channel
+ROW_INNER = {"bridge": 6250, "shunt": 16750, "ring": 27250}
+CENTRE_ROW = 3
+RESET_INNER = 36750
+BUS_S = {"vss": 40750, "vcm": 42000, "rst": 43250}
+BUS_WIDTH = 800
+DRIVER_INNER = 44500
+# the two halves' rst, vcm, vrefp and vrefn meet in met4 straps left of the ring
+STRAP_X = {"rst": 2000, "vcm": 3500, "vrefp": 5000, "vrefn": 6500}
+STRAP_WIDTH = 800
+VSS_DROP_X = 8000
+X0 = 10000
 
 
-class Array:
+def nm(value):
+    return int(round(value * 1000))
+
+
+def mim(put, side):
+    """A square MIM of side nm at the origin: capm with its via3 array, the met3 plate and a met4 patch."""
+    put("capm", 0, 0, side, side)
+    put("met3", -PLATE, -PLATE, side + PLATE, side + PLATE)
+    put("met4", PATCH, PATCH, side - PATCH, side - PATCH)
+    vias = VIAS[side]
+    start = (side - (vias - 1) * 800) // 2
+    for i in range(vias):
+        for j in range(vias):
+            x, y = start + 800 * i, start + 800 * j
+            put("via3", x - 100, y - 100, x + 100, y + 100)
+
+
+def cell_pen(layout, cell):
+    def put(layer, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*LAYER[layer])).insert(db.Box(x1, y1, x2, y2))
+
+    return put
+
+
+EDGE = DRIVER_INNER + nm(devices.DRIVER_HEIGHT)
+CENTRE = EDGE
+
+
+class Half:
+    """One ladder's half of the array. s is the distance from the centre line, positive outward."""
+
+    def __init__(self, ladder, sign, first_row):
+        self.ladder = ladder
+        self.sign = sign
+        self.rows = {"ring": first_row, "shunt": first_row + sign, "bridge": first_row + 2 * sign}
+
+    def y(self, s):
+        return CENTRE + self.sign * s
+
+    def top(self):
+        return "topp" if self.ladder == "p" else "topn"
+
+
+class Floorplan:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell("wl_dac")
-        self.units = {}
         self.unit_cell = self._unit_cell()
+        self.driver = draw_driver(self.layout)
+        self.reset = draw_reset(self.layout)
+        for cell in (self.driver, self.reset):
+            for layer in ("met1_pin", "met1_label", "met2_pin", "met2_label"):
+                cell.shapes(self.layout.layer(*devices.LAYERS[layer])).clear()
+        self.units = {}
+        self.drivers = 0
+        self.resets = 0
+        self.trims = []
+        self.halves = [Half("p", 1, 0), Half("n", -1, ROWS - 1)]
+        self.right = self.column_x(COLUMNS - 1) + UNIT + 3000
 
     # drawing primitives, nm
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYER[layer])
         self.top.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hbox(self, half, layer, x1, s1, x2, s2):
+        self.box(layer, x1, half.y(s1), x2, half.y(s2))
 
     def square(self, layer, x, y, side):
         self.box(layer, x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2)
@@ -76,6 +131,11 @@ class Array:
         self.square(f"{metal}_pin", x, y, side)
         index = self.layout.layer(*LAYER[f"{metal}_label"])
         self.top.shapes(index).insert(db.Text(name, db.Trans(x, y)))
+
+    def via1(self, x, y):
+        self.square("via", x, y, 150)
+        self.square("met1", x, y, 350)
+        self.square("met2", x, y, 350)
 
     def via2(self, x, y):
         self.square("via2", x, y, 200)
@@ -87,40 +147,38 @@ class Array:
         self.square("met3", x, y, 400)
         self.square("met4", x, y, 400)
 
-    def via1(self, x, y):
-        self.square("via", x, y, 150)
-        self.square("met1", x, y, 350)
-        self.square("met2", x, y, 350)
-
-    # one unit: capm with its contact array, the met3 bottom plate and a met4 patch on top
     def _unit_cell(self):
         cell = self.layout.create_cell("wl_dac_unit")
-
-        def put(layer, x1, y1, x2, y2):
-            cell.shapes(self.layout.layer(*LAYER[layer])).insert(db.Box(x1, y1, x2, y2))
-
-        put("capm", 0, 0, UNIT, UNIT)
-        put("met3", -PLATE, -PLATE, UNIT + PLATE, UNIT + PLATE)
-        put("met4", PATCH, PATCH, UNIT - PATCH, UNIT - PATCH)
-        for i in range(6):
-            for j in range(6):
-                x = 2250 + 800 * i
-                y = 2250 + 800 * j
-                put("via3", x - 100, y - 100, x + 100, y + 100)
+        mim(cell_pen(self.layout, cell), UNIT)
         return cell
 
+    # places
     def column_x(self, column):
-        inner = sum(1 for block in BLOCKS for edge in (self.base(block), self.base(block) + 1) if edge < column)
-        return column * PITCH + LANE * sum(1 for edge in WIDE if edge < column) + INNER * inner
+        return X0 + column * PITCH
+
+    def gap_x(self, column):
+        """Centre of the gap right of a column."""
+        return self.column_x(column) + UNIT + GAP // 2
+
+    def row_s(self, row):
+        """(inner, outer) capm edge of a row of a half, from the centre line."""
+        return ROW_INNER[row], ROW_INNER[row] + UNIT
 
     def origin(self, column, row):
-        extra = sum(gap for below, gap in EXTRA_BELOW.items() if below >= row)
-        return self.column_x(column), (ROWS - 1 - row) * PITCH + self.y0 + extra
+        if row == CENTRE_ROW:
+            return self.column_x(column), CENTRE - UNIT // 2
+        half = self.halves[0] if row < CENTRE_ROW else self.halves[1]
+        name = next(name for name, index in half.rows.items() if index == row)
+        inner, outer = self.row_s(name)
+        return self.column_x(column), min(half.y(inner), half.y(outer))
 
     def unit(self, column, row, role):
         x, y = self.origin(column, row)
         self.top.insert(db.CellInstArray(self.unit_cell.cell_index(), db.Trans(x, y)))
         self.units[column, row] = role
+
+    def base(self, block):
+        return 3 + 4 * (block - 2)
 
     def join3(self, a, b, width=STRIP3):
         self._join("met3", a, b, width)
@@ -129,10 +187,8 @@ class Array:
         self._join("met4", a, b, width, inset=PATCH)
 
     def _join(self, layer, a, b, width, inset=0):
-        (c1, r1), (c2, r2) = sorted([a, b])
-        x1, y1 = self.origin(c1, r1)
-        x2, y2 = self.origin(c2, r2)
-        if r1 == r2:
+        (x1, y1), (x2, y2) = sorted([self.origin(*a), self.origin(*b)])
+        if y1 == y2:
             cy = y1 + UNIT // 2
             self.box(layer, x1 + UNIT - inset - 10, cy - width // 2, x2 + inset + 10, cy + width // 2)
         else:
@@ -140,335 +196,221 @@ class Array:
             low, high = sorted([y1, y2])
             self.box(layer, cx - width // 2, low + UNIT - inset - 10, cx + width // 2, high + inset + 10)
 
-    def tab(self, column, row, side, offset=0, width=700):
-        """A met3 tab on a bottom plate; returns the centre of the via position in it."""
-        x, y = self.origin(column, row)
-        half = UNIT // 2
-        if side in ("left", "right"):
-            cy = y + half + offset
-            if side == "right":
-                self.box("met3", x + UNIT, cy - width // 2, x + UNIT + TAB, cy + width // 2)
-                return x + UNIT + 350, cy
-            self.box("met3", x - TAB, cy - width // 2, x, cy + width // 2)
-            return x - 350, cy
-        cx = x + half + offset
-        if side == "top":
-            self.box("met3", cx - width // 2, y + UNIT, cx + width // 2, y + UNIT + TAB)
-            return cx, y + UNIT + 350
-        self.box("met3", cx - width // 2, y - TAB, cx + width // 2, y)
-        return cx, y - 350
+    def short(self, a, b):
+        """Joins two dummies, both plates."""
+        self.join3(a, b)
+        self.join4(a, b)
+        (x1, y1), (x2, y2) = sorted([self.origin(*a), self.origin(*b)])
+        if y1 == y2:
+            self.square("via3", x1 + UNIT + GAP // 2, y1 + UNIT // 2, 200)
+        else:
+            low = min(y1, y2)
+            self.square("via3", x1 + UNIT // 2, low + UNIT + GAP // 2, 200)
 
-    def wire(self, layer, points, width):
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            if x1 != x2 and y1 != y2:
-                raise ValueError("wires run in x or y")
-            self.box(layer, min(x1, x2) - width // 2, min(y1, y2) - width // 2,
-                     max(x1, x2) + width // 2, max(y1, y2) + width // 2)
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-# channel below the array, nm: driver row, buses and the jogs of the driver lines
-BUS_Y = {"vss": 7000, "vcm": 8500, "rst": 10000}
-BUS_WIDTH = 800
-JOG_Y = [14500, 13500, 12500, 11500]
-ARRAY_Y = 17000
-
-
-class Floorplan(Array):
-    def __init__(self):
-        self.y0 = ARRAY_Y
-        super().__init__()
-        self.driver = draw_driver(self.layout)
-        self.reset = draw_reset_pair(self.layout)
-        for cell in (self.driver, self.reset):
-            for layer in ("met1_pin", "met1_label", "met2_pin", "met2_label"):
-                cell.shapes(self.layout.layer(*devices.LAYERS[layer])).clear()
-        self.drivers = 0
-
-    def base(self, block):
-        return 2 + 3 * (block - 2)
-
-    def local(self, block, x, y):
-        return self.base(block) + x, y + 1
-
-    # every unit in its place, as (ladder, node, kind); a node's group is its shunt pair and the
-    # bridge that feeds it, and node 11's has the termination too
+    # every unit in its place, as (ladder, node, kind)
     def place(self):
         dummy = (None, None, "dummy")
         for column in range(COLUMNS):
-            for row in (0, ROWS - 1):
+            for row in (0, CENTRE_ROW, ROWS - 1):
                 self.unit(column, row, dummy)
-        for row in range(1, ROWS - 1):
-            self.unit(0, row, dummy)
-            self.unit(COLUMNS - 1, row, dummy)
-        for row, ladder in zip(range(1, 5), "nppn"):
-            self.unit(1, row, (ladder, 1, "shunt"))
-        self.unit(1, 5, dummy)
-        for row, ladder in zip(range(1, 5), "nppn"):
-            self.unit(COLUMNS - 2, row, (ladder, 11, "termination"))
-        kinds = {"N": ("n", "bridge"), "P": ("p", "bridge"), "n": ("n", "shunt"), "p": ("p", "shunt")}
-        for block in BLOCKS:
-            for y, line in enumerate(TEMPLATE):
-                for x, letter in enumerate(line):
-                    if letter != "S":
-                        ladder, kind = kinds[letter]
-                        self.unit(*self.local(block, x, y), (ladder, block, kind))
+        for half in self.halves:
+            rows = half.rows
+            for name in ("shunt", "bridge"):
+                self.unit(0, rows[name], dummy)
+                self.unit(COLUMNS - 1, rows[name], dummy)
+            self.unit(1, rows["shunt"], (half.ladder, 1, "shunt"))
+            self.unit(2, rows["shunt"], (half.ladder, 1, "shunt"))
+            self.unit(1, rows["bridge"], dummy)
+            self.unit(2, rows["bridge"], dummy)
+            for block in BLOCKS:
+                for offset, (outer, inner) in enumerate(zip(OUTER, INNER)):
+                    column = self.base(block) + offset
+                    kind = "shunt" if outer in "ab" else outer
+                    self.unit(column, rows["shunt"], (half.ladder, block, kind))
+                    self.unit(column, rows["bridge"], dummy if inner == "dummy" else (half.ladder, block, inner))
+            self.unit(COLUMNS - 3, rows["shunt"], (half.ladder, 11, "termination"))
+            self.unit(COLUMNS - 2, rows["shunt"], (half.ladder, 11, "termination"))
+            self.unit(COLUMNS - 2, rows["bridge"], dummy)
 
-    # dummies: both plates on vss, joined round the ring
+    # dummies: both plates on vss, joined round the ring and along the centre row
     def ring(self):
-        path = [(column, 0) for column in range(COLUMNS)]
-        path += [(COLUMNS - 1, row) for row in range(1, ROWS)]
-        path += [(column, ROWS - 1) for column in range(COLUMNS - 2, -1, -1)]
-        path += [(0, row) for row in range(ROWS - 2, 0, -1)]
-        path.append((0, 0))
-        for a, b in zip(path, path[1:]):
-            self.short(a, b)
-        self.short((1, 5), (1, 6))
-        for row in range(1, 5):
-            self.join3((COLUMNS - 2, row), (COLUMNS - 1, row))
+        for row in (0, CENTRE_ROW, ROWS - 1):
+            for column in range(COLUMNS - 1):
+                self.short((column, row), (column + 1, row))
+        for column in (0, COLUMNS - 1):
+            for row in range(ROWS - 1):
+                self.short((column, row), (column, row + 1))
+        for half in self.halves:
+            inner = half.rows["bridge"]
+            for column in [1, 2, COLUMNS - 2] + [self.base(block) + 3 for block in BLOCKS]:
+                self.short((column, inner), (column, CENTRE_ROW))
 
-        # ring to the vss bus at the right end
-        x, y = self.origin(COLUMNS - 1, ROWS - 1)
-        self.box("met3", x + 2000, BUS_Y["vss"] - BUS_WIDTH // 2, x + 5000, y)
+            # ring to the vss bus at both ends
+            for column in (0, COLUMNS - 1):
+                x = self.column_x(column) + UNIT // 2
+                self.hbox(half, "met3", x - STRIP3 // 2, ROW_INNER["ring"] + UNIT, x + STRIP3 // 2, BUS_S["vss"])
 
-    def short(self, a, b):
-        self.join3(a, b)
-        self.join4(a, b)
-        (c1, r1), (c2, r2) = sorted([a, b])
-        x, y = self.origin(c1, r1)
-        if r1 == r2:
-            self.square("via3", x + UNIT + GAP // 2, y + UNIT // 2, 200)
-        else:
-            self.square("via3", x + UNIT // 2, y - GAP // 2, 200)
+    # one node's block in one half
+    def node(self, half, block):
+        rows = half.rows
+        base = self.base(block)
+        outer = lambda offset: (base + offset, rows["shunt"])
+        inner = lambda offset: (base + offset, rows["bridge"])
+        shunt_inner, shunt_outer = self.row_s("shunt")
+        bridge_inner, bridge_outer = self.row_s("bridge")
 
-    def lane_x(self, column):
-        """Centre of the gap right of a column."""
-        return (self.column_x(column) + UNIT + self.column_x(column + 1)) // 2
+        # the bridge's bottom plate, one met3 piece under its five units
+        left = self.column_x(base) - PLATE
+        self.hbox(half, "met3", left, bridge_inner - PLATE, self.column_x(base + 1) + UNIT + PLATE, shunt_outer + PLATE)
+        self.hbox(half, "met3", left, bridge_inner - PLATE, self.column_x(base + 2) + UNIT + PLATE, bridge_outer + PLATE)
 
-    def row_y(self, row):
-        return self.origin(0, row)[1] + UNIT // 2
+        # the bridge's top plates, and on from the previous node's last shunt unit
+        self.join4(outer(0), outer(1))
+        self.join4(outer(0), inner(0))
+        self.join4(inner(0), inner(1))
+        self.join4(inner(1), inner(2))
+        self.join4((base - 1, rows["shunt"]), outer(0))
 
-    # one node's block
-    def node(self, block):
-        unit = lambda x, y: self.local(block, x, y)
-        nxt = lambda x, y: self.local(block + 1, x, y) if block < 11 else (COLUMNS - 2, y + 1)
+        # shunt tops, and the bottom plate up to them through the gap before them
+        self.join4(outer(2), outer(3))
+        middle = (shunt_inner + shunt_outer) // 2
+        edge = self.column_x(base + 1) + UNIT
+        self.hbox(half, "met3", edge, middle - 350, edge + TAB, middle + 350)
+        self.via3(edge + 350, half.y(middle))
+        self.hbox(half, "met4", edge + 150, middle - LINK // 2, self.column_x(base + 2) + PATCH + 10, middle + LINK // 2)
 
-        # bottom plates
-        self.join3(unit(0, 0), unit(1, 0))
-        self.join3(unit(1, 0), unit(2, 0))
-        self.join3(unit(0, 3), unit(0, 4))
-        self.join3(unit(0, 1), unit(1, 1))
-        self.join3(unit(1, 1), unit(2, 1))
-        self.join3(unit(0, 1), unit(0, 2))
-        self.join3(unit(2, 1), unit(2, 2))
+        self.reset_switch(half, base, "shunt")
+        self.shunt_lines(half, block, base + 2)
+        self.label("met4", f"{half.ladder}{block}", *self.patch_centre(*outer(2)))
 
-        # top plates
-        self.join4(unit(0, 0), unit(1, 0))
-        self.join4(unit(1, 0), unit(2, 0))
-        self.join4(unit(0, 3), unit(0, 4))
-        self.join4(unit(0, 1), unit(1, 1))
-        self.join4(unit(1, 1), unit(2, 1))
-        self.join4(unit(0, 1), unit(0, 2))
-        self.join4(unit(2, 1), unit(2, 2))
-        self.join4(unit(1, 3), unit(1, 4))
-        self.join4(unit(2, 3), unit(2, 4))
-
-        # p node: bridge plates to the shunt tops through the free slot
-        sx, sy = self.origin(*unit(1, 2))
-        self.box("met3", sx + 500, sy + 6000, sx + 4500, self.origin(*unit(1, 1))[1])
-        self.via3(sx + 2500, sy + 6500)
-        shunt_top = self.origin(*unit(1, 3))[1] + UNIT - PATCH
-        self.wire("met4", [(sx + 2500, sy + 6500), (sx + 2500, shunt_top - 200)], 1000)
-
-        # p node on to the next block's bridge tops
-        vx, vy = self.tab(*unit(2, 1), "right")
-        self.via3(vx, vy)
-        self.box("met4", vx - 200, vy - EXIT // 2, self.origin(*nxt(0, 1))[0] + PATCH + 10, vy + EXIT // 2)
-
-        # n node on to the next block's bridge tops, in row 0 and row 3
-        vx, vy = self.tab(*unit(2, 0), "right")
-        self.via3(vx, vy)
-        self.box("met4", vx - 200, vy - STRIP4 // 2, self.origin(*nxt(0, 0))[0] + PATCH + 10, vy + STRIP4 // 2)
-        self.join4(unit(2, 3), nxt(0, 3))
-        self.n_riser(unit(2, 0)[0])
-
-        # n node: the bridge plates of column 0 to the shunt tops, under row 4
-        bx, by = self.tab(*unit(0, 4), "bottom")
-        nx, ny = self.origin(*unit(2, 4))
-        tongue = nx + UNIT // 2
-        middle = ny - (GAP + EXTRA_BELOW[5]) // 2
-        self.wire("met3", [(bx, by), (bx, middle), (tongue, middle)], RISER)
-        self.box("met4", tongue - 400, middle - 300, tongue + 400, ny + PATCH + 100)
-        self.via3(tongue, middle)
-
-        self.reset_switches(block)
-        self.shunt_lines(block)
-
-        self.label("met4", f"p{block}", *self.patch_center(*unit(1, 3)))
-        self.label("met4", f"n{block}", *self.patch_center(*unit(2, 3)))
-
-    def patch_center(self, column, row):
+    def patch_centre(self, column, row):
         x, y = self.origin(column, row)
         return x + UNIT // 2, y + UNIT // 2
 
-    def n_riser(self, column):
-        """Joins row 0 and row 3 of the n node down the middle of the wide gap right of a column."""
-        x = self.lane_x(column)
-        top = self.row_y(1)
-        bottom = self.row_y(4)
-        self.via3(x, top)
-        self.via3(x, bottom)
-        self.wire("met3", [(x, top), (x, bottom)], RISER)
+    def reset_switch(self, half, column, row):
+        """The node's reset switch in the channel, its drain down the gap right of a column to the
+        bridge plate, which fills that gap in the row given."""
+        x = self.gap_x(column)
+        s_via = sum(self.row_s(row)) // 2 + 1000
+        self.via2(x, half.y(s_via))
+        pad_x, pad_y = (nm(value) for value in devices.RESET_NODE_XY)
+        x0 = x - pad_x
+        outer = RESET_INNER + nm(devices.RESET_HEIGHT)
+        self.place_cell(half, self.reset, x0, outer)
+        self.hbox(half, "met2", x - LINE // 2, s_via, x + LINE // 2, outer - pad_y)
+        self.resets += 1
 
-    def reset_switches(self, block):
-        """The node's two reset switches in the wide gap after the block, between its p and n plates."""
-        column = self.local(block, 2, 2)[0]
-        lane = self.lane_x(column)
-        edge = self.origin(column, 3)[0] + UNIT
-        top = self.origin(column, 3)[1] - 1500
-        x0 = lane - nm(devices.RESET_NODE_N_XY[0])
-        y0 = top - nm(devices.RESET_HEIGHT)
-        self.top.insert(db.CellInstArray(self.reset.cell_index(), db.Trans(x0, y0)))
-
-        # node_n under the riser, node_p to a tab on the block's last p bridge unit
-        self.via2(lane, y0 + nm(devices.RESET_NODE_N_XY[1]))
-        px, py = x0 + nm(devices.RESET_NODE_P_XY[0]), y0 + nm(devices.RESET_NODE_P_XY[1])
-        tx, ty = self.tab(column, 3, "right", offset=-3000)
-        self.via2(tx, ty)
-        self.wire("met2", [(px, py), (px, ty), (tx, ty)], 300)
-
-        # rst, vcm and vss straight down to their buses
+        # rst, vcm and vss out to their buses
         for name in ("rst", "vcm", "vss"):
-            x = x0 + nm(getattr(devices, f"RESET_{name.upper()}_X"))
-            self.wire("met2", [(x, y0 + 150), (x, BUS_Y[name])], 300)
-            self.via2(x, BUS_Y[name])
+            stub = x0 + nm(getattr(devices, f"RESET_{name.upper()}_X"))
+            self.hbox(half, "met2", stub - LINE // 2, outer - 150, stub + LINE // 2, BUS_S[name])
+            self.via2(stub, half.y(BUS_S[name]))
 
-    def shunt_lines(self, block):
-        """The four bottom plates of a block down to their drivers."""
-        unit = lambda x, y: self.local(block, x, y)
-        p_left = self.origin(*unit(1, 3))[0]
-        n_left = self.origin(*unit(2, 3))[0]
-        lines = []
-        for (x, y), line_x in (((1, 3), p_left - 1000), ((1, 4), p_left - 350),
-                               ((2, 3), n_left - 1000), ((2, 4), n_left - 350)):
-            tx, ty = self.tab(*unit(x, y), "left", offset=-2500)
-            self.via2(tx, ty)
-            self.wire("met2", [(tx, ty), (line_x, ty)], 300)
-            lines.append((line_x, ty))
-        self.drive(self.origin(*unit(0, 0))[0], lines)
+    def place_cell(self, half, cell, x0, outer):
+        """A device cell whose bottom edge lies at s = outer, standing inward."""
+        if half.sign > 0:
+            trans = db.Trans(db.Trans.M0, x0, half.y(outer))
+        else:
+            trans = db.Trans(x0, half.y(outer))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
-    def drive(self, x0, lines):
-        for k, (line_x, line_y) in enumerate(lines):
-            dx = x0 + k * nm(devices.DRIVER_PITCH)
-            self.top.insert(db.CellInstArray(self.driver.cell_index(), db.Trans(dx, 0)))
-            out_x = dx + nm(devices.DRIVER_OUT_X)
-            jog = JOG_Y[k]
-            self.wire("met2", [(line_x, line_y), (line_x, jog)], 300)
-            self.via2(line_x, jog)
-            self.wire("met3", [(line_x, jog), (out_x, jog)], 400)
-            self.via2(out_x, jog)
-            self.wire("met2", [(out_x, jog), (out_x, nm(devices.DRIVER_OUT_Y[1]) - 150)], 300)
-            self.drivers += 1
+    def shunt_lines(self, half, block, first):
+        """The a and b units' bottom plates out to their drivers, each down the gap to its right."""
+        _, shunt_outer = self.row_s("shunt")
+        s_tab = shunt_outer - 1000
+        for column, name in ((first, "a"), (first + 1, "b")):
+            edge = self.column_x(column) + UNIT
+            self.hbox(half, "met3", edge, s_tab - 350, edge + TAB, s_tab + 350)
+            self.via2(edge + 350, half.y(s_tab))
+            x = self.gap_x(column)
+            self.hbox(half, "met2", edge + 200, s_tab - LINE // 2, x + LINE // 2, s_tab + LINE // 2)
+            self.hbox(half, "met2", x - LINE // 2, s_tab, x + LINE // 2, DRIVER_INNER + 150)
+            self.drive(half, x, f"{half.ladder}{name}{block}")
+
+    def drive(self, half, x, name):
+        dx = x - nm(devices.DRIVER_OUT_X)
+        self.place_cell(half, self.driver, dx, EDGE)
+        self.label("met2", name, dx + nm(devices.DRIVER_IN_X), half.y(EDGE - 300), side=300)
+        self.drivers += 1
 
     # node 1, the top plates
-    def top_plates(self):
-        self.join4((1, 2), (1, 3))
-        self.join4((1, 2), (2, 2))
-        self.join4((1, 1), (2, 1))
-        self.join4((1, 4), (2, 4))
-        self.n_riser(1)
+    def top_plates(self, half):
+        rows = half.rows
+        self.join4((1, rows["shunt"]), (2, rows["shunt"]))
+        self.label("met4", half.top(), *self.patch_centre(1, rows["shunt"]))
+        self.shunt_lines(half, 1, 1)
 
-        # the same run on topp, in the gap by the ring, so that both top plates see the same wiring
-        x = self.origin(0, 1)[0] + UNIT + 1600
-        self.box("met4", x - 300, self.row_y(2) - STRIP4 // 2, self.origin(1, 2)[0] + PATCH + 10,
-                 self.row_y(2) + STRIP4 // 2)
-        self.via3(x, self.row_y(2))
-        self.wire("met3", [(x, self.row_y(1)), (x, self.row_y(4))], RISER)
-        self.label("met4", "topp", *self.patch_center(1, 2))
-        self.label("met4", "topn", *self.patch_center(1, 1))
+    def termination(self, half):
+        rows = half.rows
+        first = COLUMNS - 3
+        self.join4((first - 1, rows["shunt"]), (first, rows["shunt"]))
+        self.join4((first, rows["shunt"]), (first + 1, rows["shunt"]))
+        self.join3((first, rows["shunt"]), (first + 1, rows["shunt"]))
+        self.join3((first + 1, rows["shunt"]), (first + 2, rows["shunt"]))
 
-        lines = []
-        left = self.origin(1, 1)[0]
-        for row, offset in ((1, 1700), (2, 1250), (3, 800), (4, 350)):
-            line_x = left - offset
-            tx, ty = self.tab(1, row, "left")
-            self.via2(tx, ty)
-            self.wire("met2", [(tx, ty), (line_x, ty)], 300)
-            lines.append((line_x, ty))
-        self.drive(0, lines)
+        # the trim in the slot under the first unit, its top up to that unit and its plate to the dummy beside
+        _, bridge_outer = self.row_s("bridge")
+        shunt_inner, _ = self.row_s("shunt")
+        left = self.column_x(first) + (UNIT - TRIM) // 2
+        bottom = bridge_outer - TRIM
+        mim(lambda layer, x1, s1, x2, s2: self.hbox(half, layer, left + x1, bottom + s1, left + x2, bottom + s2), TRIM)
+        middle = left + TRIM // 2
+        self.hbox(half, "met4", middle - 500, bridge_outer - PATCH - 10, middle + 500, shunt_inner + PATCH + 10)
+        centre = bridge_outer - TRIM // 2
+        self.hbox(half, "met3", left + TRIM, centre - 1000, self.column_x(first + 1), centre + 1000)
+        self.trims.append((left, half.y(bridge_outer - TRIM // 2)))
 
-    def termination(self):
-        column = COLUMNS - 2
-        self.join4((column, 2), (column, 3))
-
-        # the 4 um trims side by side under the last n unit, bottom plates on the ring
-        x, y = self.origin(column, 5)
-        y += UNIT - TRIM
-        n_trim, p_trim = x, x + UNIT + 400 - TRIM
-        for left in (n_trim, p_trim):
-            self.box("capm", left, y, left + TRIM, y + TRIM)
-            self.box("met4", left + PATCH, y + PATCH, left + TRIM - PATCH, y + TRIM - PATCH)
-            for i in range(3):
-                for j in range(3):
-                    self.square("via3", left + 1200 + 800 * i, y + 1200 + 800 * j, 200)
-        ring_top = self.origin(column, ROWS - 1)[1] + UNIT
-        self.box("met3", n_trim - PLATE, y - PLATE, p_trim + TRIM + PLATE, y + TRIM + PLATE)
-        self.box("met3", x + 2000, ring_top, x + 5000, y)
-
-        # n trim straight up to the last n unit; p trim round it, in the gap by the ring
-        top = self.origin(column, 4)[1]
-        self.box("met4", n_trim + 1250, y + TRIM - PATCH - 10, n_trim + TRIM - 1250, top + PATCH + 10)
-        lane = self.lane_x(column)
-        middle = self.row_y(3)
-        self.wire("met4", [(p_trim + TRIM // 2, y + TRIM - PATCH), (p_trim + TRIM // 2, y + TRIM + 500),
-                           (lane, y + TRIM + 500), (lane, middle), (x + UNIT - PATCH, middle)], 600)
-
+    # channels: buses, rails, and the straps that join the two halves
     def rails(self):
-        width = self.column_x(COLUMNS)
+        left = 1000
+        for half in self.halves:
+            for name, span in (("vss", devices.DRIVER_VSS_Y), ("vrefn", devices.DRIVER_VREFN_Y),
+                               ("vrefp", devices.DRIVER_VREFP_Y)):
+                self.hbox(half, "met1", left, EDGE - nm(span[0]), self.right, EDGE - nm(span[1]))
+            for name, s in BUS_S.items():
+                self.hbox(half, "met3", left + 500, s - BUS_WIDTH // 2, self.right, s + BUS_WIDTH // 2)
+
+            # vss rail up to the vss bus
+            rail = EDGE - (nm(devices.DRIVER_VSS_Y[0]) + nm(devices.DRIVER_VSS_Y[1])) // 2
+            self.via1(VSS_DROP_X, half.y(rail))
+            self.hbox(half, "met2", VSS_DROP_X - 200, BUS_S["vss"], VSS_DROP_X + 200, rail)
+            self.via2(VSS_DROP_X, half.y(BUS_S["vss"]))
+
+        # straps between the halves, on met4 over everything
+        for name, x in STRAP_X.items():
+            if name in BUS_S:
+                s = BUS_S[name]
+                for half in self.halves:
+                    self.via3(x, half.y(s))
+            else:
+                span = getattr(devices, f"DRIVER_{name.upper()}_Y")
+                s = EDGE - (nm(span[0]) + nm(span[1])) // 2
+                for half in self.halves:
+                    y = half.y(s)
+                    self.via1(x - 1000, y)
+                    self.box("met2", x - 1150, y - 150, x - 350, y + 150)
+                    self.via2(x - 500, y)
+                    self.box("met3", x - 700, y - 200, x + 200, y + 200)
+                    self.via3(x, y)
+            self.box("met4", x - STRAP_WIDTH // 2, CENTRE - s - 200, x + STRAP_WIDTH // 2, CENTRE + s + 200)
+
+        half = self.halves[0]
         for name, span in (("vss", devices.DRIVER_VSS_Y), ("vrefn", devices.DRIVER_VREFN_Y),
                            ("vrefp", devices.DRIVER_VREFP_Y)):
-            self.box("met1", 0, nm(span[0]), width, nm(span[1]))
-            self.label("met1", name, width - 1000, (nm(span[0]) + nm(span[1])) // 2, side=300)
-        # rst and vcm stop short of the ring's tap to the vss bus
-        for name, y in BUS_Y.items():
-            end = width if name == "vss" else self.column_x(COLUMNS - 2)
-            self.box("met3", 0, y - BUS_WIDTH // 2, end, y + BUS_WIDTH // 2)
-            if name != "vss":
-                self.label("met3", name, end - 1000, y)
-
-        # vss bus down to the vss rail
-        x = width - 3000
-        self.via2(x, BUS_Y["vss"])
-        self.wire("met2", [(x, BUS_Y["vss"]), (x, nm(devices.DRIVER_VSS_Y[1]) - 240)], 400)
-        self.via1(x, nm(devices.DRIVER_VSS_Y[1]) - 240)
+            self.label("met1", name, self.right - 1000, half.y(EDGE - (nm(span[0]) + nm(span[1])) // 2), side=300)
+        for name in ("rst", "vcm"):
+            self.label("met3", name, self.right - 1000, half.y(BUS_S[name]))
 
     def draw(self):
         self.place()
         self.ring()
-        self.top_plates()
-        for block in BLOCKS:
-            self.node(block)
-        self.termination()
+        for half in self.halves:
+            self.top_plates(half)
+            for block in BLOCKS:
+                self.node(half, block)
+            self.termination(half)
         self.rails()
-        self.label_inputs()
         return self.top
-
-    def label_inputs(self):
-        names = []
-        for block in [1] + list(BLOCKS):
-            if block == 1:
-                names += ["nb1", "pa1", "pb1", "na1"]
-            else:
-                names += [f"pa{block}", f"pb{block}", f"na{block}", f"nb{block}"]
-        drivers = sorted((inst.trans.disp.x for inst in self.top.each_inst()
-                          if inst.cell_index == self.driver.cell_index()))
-        if len(drivers) != len(names):
-            raise RuntimeError(f"{len(drivers)} drivers for {len(names)} inputs")
-        for name, dx in zip(names, drivers):
-            self.label("met2", name, dx + nm(devices.DRIVER_IN_X), 300, side=300)
 
 
 def main():
@@ -481,7 +423,9 @@ def main():
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     plan.layout.write(str(args.gds))
     kinds = [kind for _, _, kind in plan.units.values()]
-    print(f"wl_dac: {len(kinds)} units, {kinds.count('dummy')} of them dummies, two 4 um trims, {plan.drivers} drivers")
+    box = plan.top.dbbox()
+    print(f"wl_dac: {len(kinds)} units, {kinds.count('dummy')} of them dummies, {len(plan.trims)} 4 um trims, "
+          f"{plan.drivers} drivers, {plan.resets} reset switches, {box.width():.1f} by {box.height():.1f} um")
 
 
 if __name__ == "__main__":

@@ -193,10 +193,10 @@ def draw_driver(layout):
     return pen.cell
 
 
-# wl_dac_reset_pair
-# Two lvt nmos side by side, drains outward: node_p's on the left, node_n's on the right. Their
-# gates meet in a poly bar above the diffusions; their sources meet in an li bar below them. The
-# substrate tap runs along the bottom. Every shape lies inside RESET_WIDTH by RESET_HEIGHT.
+# wl_dac_reset
+# One lvt nmos, drain up to the node pad in the top-left corner, source down to an li bar that
+# carries vcm, gate out to a poly bar with the rst contact. The substrate tap runs along the
+# bottom. Every shape lies inside RESET_WIDTH by RESET_HEIGHT.
 _RW, _RH = 3000, 3000
 _R_DIFF_Y = (1200, 1620)     # w = 0.42
 _R_DIFF_LEFT = 155
@@ -217,59 +217,50 @@ RESET_STUB_WIDTH = um(STUB)
 RESET_RST_X, RESET_RST_TOP = um(_R_RST_X), um(_R_RST_TOP)
 RESET_VCM_X, RESET_VCM_TOP = um(_R_VCM_X), um(_R_VCM_TOP)
 RESET_VSS_X, RESET_VSS_TOP = um(_R_VSS_X), um(_R_VSS_TOP)
-# the met2 pads of the drains: (x1, y1, x2, y2), and their centres
-RESET_NODE_P_PAD = (0.0, um(_RH - _R_NODE_PAD), um(_R_NODE_PAD), RESET_HEIGHT)
-RESET_NODE_N_PAD = (um(_RW - _R_NODE_PAD), um(_RH - _R_NODE_PAD), RESET_WIDTH, RESET_HEIGHT)
-RESET_NODE_P_XY = (um(_R_NODE_PAD // 2), um(_RH - _R_NODE_PAD // 2))
-RESET_NODE_N_XY = (um(_RW - _R_NODE_PAD // 2), um(_RH - _R_NODE_PAD // 2))
+# the drain's met2 pad: (x1, y1, x2, y2) and its centre
+RESET_NODE_PAD = (0.0, um(_RH - _R_NODE_PAD), um(_R_NODE_PAD), RESET_HEIGHT)
+RESET_NODE_XY = (um(_R_NODE_PAD // 2), um(_RH - _R_NODE_PAD // 2))
 
 
-def draw_reset_pair(layout):
-    """wl_dac_reset_pair: ports rst, vcm, vss (met2 stubs from the bottom edge) and node_p, node_n (met2 pads)."""
-    if layout.has_cell("wl_dac_reset_pair"):
-        return layout.cell("wl_dac_reset_pair")
-    pen = _Pen(layout, "wl_dac_reset_pair")
+def draw_reset(layout):
+    """wl_dac_reset: ports rst, vcm, vss (met2 stubs from the bottom edge) and node (met2 pad)."""
+    if layout.has_cell("wl_dac_reset"):
+        return layout.cell("wl_dac_reset")
+    pen = _Pen(layout, "wl_dac_reset")
     bottom, top = _R_DIFF_Y
-    length = 2 * SD + GATE_L
+    left = _R_DIFF_LEFT
+    right = left + 2 * SD + GATE_L
+    gate = (left + SD, right - SD)
+    drain_x, source_x = left + SD // 2, right - SD // 2
     node_y = _RH - _R_NODE_PAD // 2
-    gates = []
-    sources = []
-    # left device mirrored about the cell's middle gives the right one
-    for name, left, mirrored in (("node_p", _R_DIFF_LEFT, False), ("node_n", _RW - _R_DIFF_LEFT - length, True)):
-        right = left + length
-        pen.box("diff", left, bottom, right, top)
-        gate = (left + SD, right - SD)
-        gates.append(gate)
-        drain_x = right - SD // 2 if mirrored else left + SD // 2
-        source_x = left + SD // 2 if mirrored else right - SD // 2
-        sources.append(source_x)
-        pen.box("poly", gate[0], bottom - ENDCAP, gate[1], _R_BAR_Y[0])
-        for x in (drain_x, source_x):
-            pen.contact_column(x, bottom + 40, top - 40)
-        # drain li up to the corner pad, stacked contacts to met2
-        pad_x = _RW - _R_NODE_PAD // 2 if mirrored else _R_NODE_PAD // 2
-        assert pad_x == drain_x
-        pen.box("li", drain_x - CONTACT // 2, bottom, drain_x + CONTACT // 2, node_y + CONTACT // 2)
-        pen.stack(drain_x, node_y, licon=False)
-        pad = (pad_x - _R_NODE_PAD // 2, _RH - _R_NODE_PAD, pad_x + _R_NODE_PAD // 2, _RH)
-        pen.box("met2", *pad)
-        pen.pin("met2", name, *pad)
-        # source li down to the vcm bar
-        pen.box("li", source_x - CONTACT // 2, _R_VCM_Y - CONTACT // 2, source_x + CONTACT // 2, top)
-    left_edge, right_edge = _R_DIFF_LEFT, _RW - _R_DIFF_LEFT
-    pen.box("nsdm", left_edge - IMPLANT, bottom - IMPLANT, right_edge + IMPLANT, top + IMPLANT)
-    pen.box("lvtn", gates[0][0] - _LVTN_ENCLOSURE, bottom - _LVTN_ENCLOSURE,
-            gates[1][1] + _LVTN_ENCLOSURE, top + _LVTN_ENCLOSURE)
+    assert drain_x == _R_NODE_PAD // 2
 
-    # rst: poly bar joining the gates, contact in its middle
+    pen.box("diff", left, bottom, right, top)
+    pen.box("nsdm", left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+    pen.box("lvtn", gate[0] - _LVTN_ENCLOSURE, bottom - _LVTN_ENCLOSURE, gate[1] + _LVTN_ENCLOSURE, top + _LVTN_ENCLOSURE)
+    pen.box("poly", gate[0], bottom - ENDCAP, gate[1], _R_BAR_Y[0])
+    for x in (drain_x, source_x):
+        pen.contact_column(x, bottom + 40, top - 40)
+
+    # drain li up to the corner pad, stacked contacts to met2
+    pen.box("li", drain_x - CONTACT // 2, bottom, drain_x + CONTACT // 2, node_y + CONTACT // 2)
+    pen.stack(drain_x, node_y, licon=False)
+    pad = (0, _RH - _R_NODE_PAD, _R_NODE_PAD, _RH)
+    pen.box("met2", *pad)
+    pen.pin("met2", "node", *pad)
+
+    # rst: poly bar from the gate to its contact
     bar_y = sum(_R_BAR_Y) // 2
-    pen.box("poly", gates[0][0], _R_BAR_Y[0], gates[1][1], _R_BAR_Y[1])
+    pen.box("poly", gate[0], _R_BAR_Y[0], _R_RST_X + 165, _R_BAR_Y[1])
     pen.square("npc", _R_RST_X, bar_y, CONTACT + 200)
     pen.box("li", _R_RST_X - 165, bar_y - 85, _R_RST_X + 165, bar_y + 85)
     pen.stack(_R_RST_X, bar_y)
-    # vcm: li bar joining the sources
-    pen.box("li", sources[0] - CONTACT // 2, _R_VCM_Y - CONTACT // 2, sources[1] + CONTACT // 2, _R_VCM_Y + CONTACT // 2)
+
+    # vcm: source li down to a bar and across to its contact
+    pen.box("li", source_x - CONTACT // 2, _R_VCM_Y - CONTACT // 2, source_x + CONTACT // 2, top)
+    pen.box("li", source_x - CONTACT // 2, _R_VCM_Y - CONTACT // 2, _R_VCM_X + CONTACT // 2, _R_VCM_Y + CONTACT // 2)
     pen.stack(_R_VCM_X, _R_VCM_Y, licon=False)
+
     # vss: substrate tap along the bottom with a met1 strip over it
     pen.tap_strip(300, _RW - 300, _R_PTAP_Y, "psdm")
     pen.box("met1", 200, _R_PTAP_Y - 175, _RW - 200, _R_PTAP_Y + 175)

@@ -15,17 +15,41 @@ def plan():
     return drawn
 
 
-def centroid(plan, ladder, node):
-    centres = [plan.origin(column, row) for (column, row), (side, number, _) in plan.units.items()
-               if side == ladder and number == node]
-    return (sum(x for x, _ in centres) / len(centres), sum(y for _, y in centres) / len(centres)), len(centres)
+def places(plan, ladder, node):
+    return sorted(place for place, (side, number, _) in plan.units.items() if side == ladder and number == node)
 
 
-def test_each_node_shares_its_centroid_between_the_ladders(plan):
+def centroid_x(plan, ladder, node):
+    xs = [plan.origin(*place)[0] for place in places(plan, ladder, node)]
+    return sum(xs) / len(xs)
+
+
+def test_the_n_ladder_mirrors_the_p_ladder(plan):
     for node in range(1, 12):
-        (p_centre, p_count), (n_centre, n_count) = centroid(plan, "p", node), centroid(plan, "n", node)
-        assert p_count == n_count
-        assert p_centre == pytest.approx(n_centre, abs=0.5)
+        p_places = places(plan, "p", node)
+        n_places = places(plan, "n", node)
+        assert len(p_places) == len(n_places) > 0
+        assert sorted((column, wl_dac.ROWS - 1 - row) for column, row in p_places) == n_places
+        assert centroid_x(plan, "p", node) == pytest.approx(centroid_x(plan, "n", node), abs=0.5)
+        p_kinds = sorted(plan.units[place][2] for place in p_places)
+        assert p_kinds == sorted(plan.units[place][2] for place in n_places)
+
+
+def test_no_p_unit_touches_an_n_unit(plan):
+    for (column, row), (side, _, _) in plan.units.items():
+        if side != "p":
+            continue
+        for dc in (-1, 0, 1):
+            for dr in (-1, 0, 1):
+                neighbour = plan.units.get((column + dc, row + dr))
+                assert neighbour is None or neighbour[0] != "n"
+
+
+def test_every_slot_holds_a_unit_or_the_trim(plan):
+    slots = {(column, row) for column in range(wl_dac.COLUMNS) for row in range(wl_dac.ROWS)}
+    trims = {(wl_dac.COLUMNS - 3, 2), (wl_dac.COLUMNS - 3, wl_dac.ROWS - 3)}
+    assert set(plan.units) == slots - trims
+    assert len(plan.trims) == 2
 
 
 def test_unit_count(plan):
@@ -33,16 +57,16 @@ def test_unit_count(plan):
     assert kinds.count("shunt") == 44
     assert kinds.count("bridge") == 100
     assert kinds.count("termination") == 4
-    assert len(kinds) <= 256
+    assert kinds.count("dummy") == 172
 
 
-def test_a_misplaced_unit_moves_a_centroid(plan):
-    column, row = max(place for place, role in plan.units.items() if role == ("p", 5, "shunt"))
+def test_a_misplaced_unit_is_seen(plan):
+    column, row = max(places(plan, "p", 5))
     moved = dict(plan.units)
-    moved[column - 1, row], moved[column, row] = moved[column, row], moved[column - 1, row]
+    moved[column + 1, row], moved[column, row] = moved[column, row], moved[column + 1, row]
     plan.units, kept = moved, plan.units
     try:
-        assert centroid(plan, "p", 5)[0] != pytest.approx(centroid(plan, "n", 5)[0], abs=0.5)
+        assert centroid_x(plan, "p", 5) != pytest.approx(centroid_x(plan, "n", 5), abs=0.5)
     finally:
         plan.units = kept
 
@@ -51,13 +75,15 @@ def test_every_port_is_labelled_on_metal(plan):
     text = (ROOT / "blocks/wl_dac.spice").read_text()
     header = re.search(r"^\.subckt wl_dac (.*?)^\*", text, re.M | re.S).group(1)
     ports = set(header.replace("+", " ").split())
-    labels = set()
+    labels = []
     for layer in ("met1_label", "met2_label", "met3_label", "met4_label"):
         index = plan.layout.layer(*wl_dac.LAYER[layer])
-        labels |= {shape.text.string for shape in plan.top.shapes(index).each() if shape.is_text()}
-    assert ports <= labels
-    assert {f"{side}{node}" for side in "pn" for node in range(2, 12)} <= labels
+        labels += [shape.text.string for shape in plan.top.shapes(index).each() if shape.is_text()]
+    assert ports <= set(labels)
+    assert {f"{side}{node}" for side in "pn" for node in range(2, 12)} <= set(labels)
+    assert len(labels) == len(set(labels))
 
 
-def test_one_driver_per_bottom_plate(plan):
+def test_one_driver_per_bottom_plate_and_one_reset_per_inner_node(plan):
     assert plan.drivers == 44
+    assert plan.resets == 20

@@ -58,3 +58,10 @@ def test_missing_net_fails(tmp_path):
 def test_netlist_without_capacitors_fails(tmp_path):
     with pytest.raises(parasitics.ParasiticsError, match="no capacitor"):
         parasitics.read(write(tmp_path, "* empty\n.subckt wl_dac a vss\n.ends\n"))
+
+
+def test_budgets_follow_the_lone_unit():
+    assert parasitics.budget("topp") == pytest.approx(7 * 1.02519)
+    assert parasitics.budget("n2") == pytest.approx(5 * 2.39315 + 7 * 1.02519)
+    assert parasitics.budget("p10") == parasitics.budget("n2")
+    assert parasitics.budget("p11") == pytest.approx(parasitics.budget("n2") + 2 * 1.02519 + 0.41008)

@@ -3,7 +3,7 @@
 import subprocess
 import sys
 
-from . import codes, model, ngspice, stimulus, weights
+from . import codes, model, ngspice, patch_coupling, stimulus, weights
 from .bench import Run, supplies
 from .core import TIME_STEP, core_instance, input_sources
 
@@ -137,6 +137,7 @@ def main():
     print(f"power_uw = {analog * 1e6:.6g}")
     print(f"logic_buffer_uw = {abs(run.vdd * currents[4]) * 1e6:.6g}")
     print(f"dac_range_v = {min(span[0] - offset_volts, span[1] + offset_volts):.6g}")
+    print(f"dac_range_no_patch_v = {patch_coupling.dac_range(patch_coupling.characterise_without(run)):.6g}")
     print(f"gain = {measured['gain']:.6g}")
     print(f"sampled_offset_mv = {measured['sampled_offset'] * 1e3:.6g}")
     print(f"offset_mv = {offset_volts * 1e3:.6g}")
