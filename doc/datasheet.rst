@@ -352,5 +352,6 @@ array, with the model and benches of commit 457e383. That run gave a DNL of 0.43
 
 .. image:: wl_dac_layout.png
 
-The DAC array is drawn by ``layout/wl_dac.py`` (about 425 by 97 um, 148 active units, 79 dummies and
-two trims). The picture is made by ``make layout-png``.
+The DAC array is drawn by ``layout/wl_dac.py`` (493 by 100 um, 148 active units, 172 dummies and
+two trims, the n ladder the mirror image of the p ladder about a row of dummies). The picture is
+made by ``make layout-png``.

@@ -121,9 +121,9 @@ fc758b9, before the array was drawn.
      - Unit count.
      - low
      - 74 units a side plus two 4 um trim capacitors.
-     - ``layout/wl_dac.py`` prints its count: 148 units in the ladders, 79 dummies in the ring
-       and in the two spare slots at the ends, and the two trims, 229 MIM devices in all; the
-       extraction takes well under a minute.
+     - ``layout/wl_dac.py`` prints its count: 148 units in the ladders, 172 dummies in the ring,
+       the centre row and one slot of each block, and the two trims, 322 MIM devices in all; the
+       extraction takes about two seconds (``tests/test_layout.py`` checks the count).
    * - R2.1
      - A DAC range short of full scale passes every row, because every test input and the
        calibration ramp stay inside it.
@@ -152,11 +152,12 @@ fc758b9, before the array was drawn.
      - About 20 fF of extra top-plate capacitance from the layout would use up the range margin at
        fast_hot.
      - medium
-     - One block a node, the top-plate shunts in the first column next to the bridge that they
-       feed, 6 um gaps between the ladders' long runs. The loads are in the table below.
-     - Top plates 9.6 fF (p) and 10.6 fF (n) of load, inside the plan's 20 fF before the sampler
-       and join junctions. Inner nodes carry 20.8 fF (p) and 24.5 to 24.7 fF (n), three times the
-       plan's 7.5 fF for nodes 2 to 4; the range rows are met nevertheless (DR1).
+     - One block a node, the n half the mirror image of the p half about a row of dummies, one
+       shared bottom plate for each node's bridge. The loads and their budgets are in the table
+       below.
+     - Redrawn array: top plates 4.23 fF of load (budget 7.2 fF) and every inner node 15.30 fF
+       (budget 19.1 fF), alike on both ladders, with no coupling between the ladders. The first
+       drawing had 9.6 / 10.6 fF on the top plates and 20.8 / 24.5 fF of load on the inner nodes.
    * - R3.3
      - The inner-node reset switches barely conduct at slow_cold, so a node can drift after a
        large input.
@@ -170,12 +171,22 @@ fc758b9, before the array was drawn.
 Extracted loads
 ---------------
 
-Loads of each ladder net in the extracted array (``python3 -m wacon.parasitics`` on the netlist
-that ``signoff run signoff/wl_dac.toml`` extracted in the run named above). A coupling to the other
-ladder counts twice in the load, because the ladders move apart; couplings within a ladder and to
-the drivers' outputs change the weights, which calibration measures, and are left out. The budgets
-are the plan's: 20 fF on a top plate with the sampler and join junctions, and 0.05 unit on nodes 2
-to 4. Nodes 5 to 10 carry the same load as node 4, and node 11 carries the termination's plates.
+Loads of each ladder net in the redrawn array (``python3 -m wacon.parasitics`` on the netlist of
+``signoff extract signoff/wl_dac.toml wl_dac``, the extraction that signoff simulates). A coupling
+to the other ladder would count twice in the load, because the ladders move apart; couplings within
+a ladder and to the drivers' outputs change the weights, which calibration measures, and are left
+out. The second load column has Magic's patch-to-plate coupling taken out (``make lone-unit``, and
+the README's section on the drawn array), which changes only node 11, whose termination units have their bottom plates on vss.
+
+The budgets come from the unit as drawn and extracted alone: 2.39 fF from its bottom plate and
+1.03 fF from its top plate to the substrate, and 0.41 fF from the trim's top plate. A top plate
+holds its two shunt tops and the five bridge tops to node 2 (7.2 fF), an inner node those and the
+five bottom plates of the bridge that feeds it (19.1 fF), and node 11 also its two termination tops
+and the trim (21.6 fF). These are the loads of the node's own plates drawn apart and unwired, so
+the shared bridge plate must save what the wiring and the neighbours add. The plan's 7.5 fF on
+nodes 2 to 4 lies below the bottom plates alone (12.0 fF) and cannot be met with this unit. The
+top plate's 20 fF in the plan also covers the sampler and the join switch, which wl_adc estimates
+at 3 fF a side outside the array.
 
 .. list-table::
    :header-rows: 1
@@ -184,57 +195,140 @@ to 4. Nodes 5 to 10 carry the same load as node 4, and node 11 carries the termi
      - To vss, fF
      - To the other ladder, fF
      - Load, fF
+     - Load without patch coupling, fF
      - Budget, fF
    * - topp
-     - 7.17
-     - 1.22
-     - 9.62
-     - 20
+     - 4.23
+     - 0.00
+     - 4.23
+     - 4.23
+     - 7.2
    * - p2
-     - 14.49
-     - 3.15
-     - 20.80
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - p3
-     - 14.49
-     - 3.15
-     - 20.80
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - p4
-     - 14.49
-     - 3.15
-     - 20.80
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p6
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p7
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p8
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p9
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - p10
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - p11
-     - 29.79
-     - 3.34
-     - 36.47
-     - 
+     - 28.87
+     - 0.00
+     - 28.87
+     - 16.00
+     - 21.6
    * - topn
-     - 6.95
-     - 1.82
-     - 10.60
-     - 20
+     - 4.23
+     - 0.00
+     - 4.23
+     - 4.23
+     - 7.2
    * - n2
-     - 18.36
-     - 3.15
-     - 24.67
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - n3
-     - 18.21
-     - 3.15
-     - 24.52
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - n4
-     - 18.21
-     - 3.15
-     - 24.52
-     - 7.5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n5
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n6
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n7
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n8
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n9
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
+   * - n10
+     - 15.30
+     - 0.00
+     - 15.30
+     - 15.30
+     - 19.1
    * - n11
-     - 31.22
-     - 2.74
-     - 36.70
-     - 
+     - 28.87
+     - 0.00
+     - 28.87
+     - 16.00
+     - 21.6
 
 Crossings
 ---------

@@ -289,9 +289,11 @@ class Floorplan:
 
     def reset_switch(self, half, column, row):
         """The node's reset switch in the channel, its drain down the gap right of a column to the
-        bridge plate, which fills that gap in the row given."""
+        bridge plate, which fills that gap in the row given. The via stands 1 um inside the row's
+        outer edge, because every um of the line that runs on under the plate adds about 0.08 fF
+        to the node."""
         x = self.gap_x(column)
-        s_via = sum(self.row_s(row)) // 2 + 1000
+        s_via = self.row_s(row)[1] - 1000
         self.via2(x, half.y(s_via))
         pad_x, pad_y = (nm(value) for value in devices.RESET_NODE_XY)
         x0 = x - pad_x

@@ -39,22 +39,38 @@ join_charge benches of signoff/wacon_ladder.toml then simulate.
 ![wl_dac](doc/wl_dac_layout.png)
 
 The picture (made by `make layout-png`) shows the p ladder's units in red, the n ladder's in blue
-and the dummy ring in grey. Each of nodes 2 to 11 has a block of three columns by five rows: the
-bridge that feeds the node (five units a ladder), the node's two shunt units a ladder, and a free
-middle slot where the p node's bridge plates reach its shunts. The seven p units and the seven n
-units of a node share a centroid, and so do the four top-plate shunts in the column at the left
-end and the four termination units at the right end, whose two 4 um trims sit side by side under
-them. A 6 um gap after each block carries the n node's metal3 riser and the node's two reset
-switches. The 44 drivers stand in a row under the array, each below the gap that brings its
-shunt's bottom plate down. The array holds 148 units, 79 dummies and the two trims, and measures
-about 425 by 97 um.
+and the dummies in grey. Every unit is an 8.5 um cap_mim_m3_1 on a 10.5 um pitch, with 2 um
+between all neighbours, a metal3 plate 0.14 um past the capm and a 7.5 um metal4 patch. The array
+has 46 columns and 7 rows: a ring row, the p ladder's outer and inner rows, a centre row of
+dummies, the n ladder's inner and outer rows, and a ring row. The n half is the mirror image of
+the p half about the centre row, so both ladders carry the same wiring, no p plate faces an n
+plate, and each node's p and n units share their x centroid. Nodes 2 to 11 each have a block of
+four columns a half: in the outer row two bridge units and the shunt's a and b units, in the
+inner row the other three bridge units and a dummy. The five bridge units stand on one L-shaped
+metal3 plate, which is the node, and reach the shunt tops through a via in the gap before the a
+unit. Node 1's a and b units sit in columns 1 and 2 with dummies below them, and node 11's two
+termination units follow the last block, with the 4 um trim in the inner row under the first. The
+drivers of each half stand in a row outside it (p above, n below), each on the gap right of its
+shunt unit, and the reset switch of each node sits in the same channel, its drain taken down the
+gap after the block's first column to the bridge plate. rst, vcm and vss run as metal3 buses in
+both channels, and metal4 straps at the left end join the halves' rst, vcm, vrefp and vrefn. The
+array holds 148 units, 172 dummies (the ring, the centre row and one slot in each block) and the
+two trims, and measures 493 by 100 um.
 
 | Port | Layer | Function |
 |---|---|---|
 | topp, topn | metal4 | top plates (node 1) |
-| pa1 to pa11, pb1 to pb11, na1 to na11, nb1 to nb11 | metal2 | driver inputs, along the bottom edge |
-| vrefp, vrefn, vss | metal1 | driver rails; vss also ties the substrate, the dummies and the termination |
-| rst, vcm | metal3 | inner-node reset gate and level |
+| pa1 to pa11, pb1 to pb11 | metal2 | p drivers' inputs, along the top edge |
+| na1 to na11, nb1 to nb11 | metal2 | n drivers' inputs, along the bottom edge |
+| vrefp, vrefn, vss | metal1 | driver rails in both channels; vss also ties the substrate, the dummies and the termination |
+| rst, vcm | metal3 | inner-node reset gate and level, in both channels |
+
+`make lone-unit` draws the unit and the trim alone and extracts them as signoff does. Magic
+reports a coupling between each unit's metal4 patch and its own metal3 plate (5.83 fF for the unit,
+1.20 fF for the trim), although the capm plate between them is at the patch's potential and the
+kit's model already counts the capacitor's edge. wacon/patch_coupling.py subtracts that coupling
+from an extracted wl_dac for every MIM that it holds, and the converter prints the range with it
+taken out (`dac_range_no_patch_v`) beside the range that its row judges.
 
 ## Model and calibration
 
@@ -224,6 +240,7 @@ are make targets:
 | `make logic-flow` | the control logic through ORFS to a routed layout, then timed at the slow and fast corners | build/logic_flow/spec/logic_flow/typical/orfs/ |
 | `make logic-power` | power of the routed control logic (`VCD=path`, `SCOPE=top/instance`); runs logic-flow first when the layout is missing or older than its sources | build/logic_power/power.log |
 | `make datasheet-plots` | model_linearity and model_sndr at typical without mismatch, then the datasheet's plots from their records (needs Matplotlib) | doc/transfer_error.png, doc/dnl_inl.png, doc/spectrum.png |
+| `make lone-unit` | the array's unit and trim drawn and extracted alone, against the kit's MIM model at the three corners | build/extracted/wl_dac_lone_unit.spice and wl_dac_lone_trim.spice, and a table on the terminal |
 | `make offset-spread` | the offset bench of benches/review.toml (the core's bisection on its first decision) for seeds 1 to 30 at slow_cold and fast_hot, about 40 minutes on 3 cores | build/offset-spread/spread.md |
 
 The crossings are the corners that the supply, temperature and process ranges allow beyond the
