@@ -219,6 +219,60 @@ Range at fast_hot after balancing
    the estimate): five bridge bottom plates on every inner node, the n node's two extra joins, and
    about 3 fF of coupling to the other ladder.
 
+Inner-node load and ladder asymmetry of the block floorplan (redraw)
+   The block floorplan above met its rows with little to spare: a range of 1.1130 V at fast_hot
+   against 1.112 V, a common mode of 0.86 mV against 1 mV, and a step match of 0.16%, three times
+   the kit's random 0.054% a unit. Its inner nodes carried 20.8 fF (p) and 24.5 fF (n) of load:
+   five bottom plates joined by strips, the n node's riser and its run under the last row, p and n
+   plates of a node edge to edge, empty slots beside three p bridge units, ring gaps of 2 um on two
+   sides and 6 um on the others, and reset and vcm lines near the n nodes only. The array is now
+   drawn as two halves, the n half the mirror image of the p half about a row of dummies, with one
+   L-shaped bottom plate under each node's five bridge units, a dummy in every free slot, 2 um
+   between all neighbours, and each half's drivers and reset switches in a channel of its own. Every
+   inner node carries 15.30 fF on both ladders, the top plates 4.23 fF, and nothing couples the
+   ladders. From ``signoff sim`` of ``dac_steps`` on the extracted array at typical / slow_cold /
+   fast_hot: common mode 0.311 / 0.277 / 0.351 mV, step match 0.011 / 0.0001 / 0.002%, radix
+   1.8648 to 1.8908 / 1.8636 to 1.8876 / 1.8663 to 1.8946, last step 0.44 / 0.45 / 0.43 LSB. The
+   trim stays at 4 um: the lowest ratio is now the last one, 1.866 at fast_hot. ``converter`` at
+   fast_hot gives a range of 1.1441 V, and 1.1418 V with the patch coupling taken out (next entry),
+   with a code error of 0.514 LSB.
+
+A row of dummies between the ladders against a common centroid
+   A node's p and n units cannot both share their centroid and lie on either side of a row of
+   dummies, because a line that separates two groups of units also separates their centroids. The
+   mirrored halves keep each node's p and n units in the same columns, so their x centroids agree
+   exactly and a gradient along the array moves both ladders alike. Across the rows the p units lie
+   above the centre and the n units below it, and a gradient there moves each ladder's ratio of
+   bridge to shunt (one row pitch, 10.5 um, apart) in opposite directions: about 0.02% between the
+   ladders for a gradient of 0.001% per um, under the random 0.054% a unit. ``tests/test_layout.py``
+   checks the mirror, the x centroids and that no p unit touches an n unit.
+
+Common mode from the neighbours of the shunt halves
+   The remaining common mode (0.28 to 0.35 mV) comes from the two halves of a shunt seeing
+   different neighbours. The a unit stands next to its own node's bridge plate and the via that
+   joins that plate to the shunt tops, and the b unit next to the following node's bridge plate, so
+   the extraction couples a node to its a plate by 0.93 fF and to its b plate by 0.37 fF, and each b
+   plate to the following node by 0.35 fF (patch coupling left out). A decision moves one ladder's a
+   half and the other ladder's b half, so the two top plates move by amounts about 0.3% apart. It is
+   left in, since it is under half the 0.7 mV aimed at; swapping the order of a and b would only move
+   the difference to the other half.
+
+Patch coupling of the unit
+   ``make lone-unit`` extracts the unit and the trim alone, as signoff does, and compares them with
+   the kit's model (2 fF/um2 over the sides grown by 0.15 um at typical). Magic adds 5.83 fF between
+   the unit's metal4 patch and its metal3 plate, 3.90 / 3.42 / 4.48% of the modelled unit at typical
+   / slow_cold / fast_hot, and 1.20 fF on the trim (4.10% at fast_hot). The capm plate lies between
+   patch and plate at the patch's potential, so the coupling is taken as not physical.
+   ``wacon.patch_coupling`` fits it to the patch's area and edge from the two cells (0.0840 fF/um2
+   and 0.0369 fF/um) and subtracts it for every MIM of an extracted wl_dac, and the converter prints
+   ``dac_range_no_patch_v`` from a second characterisation on that netlist. At fast_hot the
+   coupling is worth 2.3 mV of range (1.1441 V as signed off, 1.1418 V without it).
+
+Drain line under the bridge plate
+   With the reset switch's via in the middle of the bridge plate's fill, its met2 drain line ran
+   2.25 um further under the plate and each inner node rose from 15.30 to 15.47 fF (extraction
+   alone). The via now stands 1 um inside the outer row's edge.
+
 Logic and co-simulation
 -----------------------
 
