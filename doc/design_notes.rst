@@ -185,9 +185,10 @@ Coupling between the ladders (second attempt)
    sat in the middle of the block among p plates. Each inner node coupled 4.8 fF to its partner,
    the span of the steps was 1.0937 V at typical, the common mode of a decision reached 1.31 mV at
    typical and 1.47 mV at fast_hot, and the ratios spread from 1.834 to 1.929, the low one at the
-   end of the ladder without its trim. The n node's join is now a 0.3 um metal3 riser in the middle
-   of a 6 um gap after each block, the reset switches sit in that gap between the node's own
-   plates, and the 4 um trims are back at the termination (ratios 1.873 to 1.917).
+   end of the ladder without its trim. The n node's join became a 0.3 um metal3 riser in the middle
+   of a 6 um gap after each block, the reset switches moved into that gap between the node's own
+   plates, and the 4 um trims went back to the termination (ratios 1.873 to 1.917). The redraw
+   below replaced this floorplan.
 
 Common mode from the n ladder's extra wiring
    The n node needs two joins that the p node does not (the riser, and a metal3 run under its last
@@ -235,7 +236,8 @@ Inner-node load and ladder asymmetry of the block floorplan (redraw)
    1.8648 to 1.8908 / 1.8636 to 1.8876 / 1.8663 to 1.8946, last step 0.44 / 0.45 / 0.43 LSB. The
    trim stays at 4 um: the lowest ratio is now the last one, 1.866 at fast_hot. ``converter`` at
    fast_hot gives a range of 1.1441 V, and 1.1418 V with the patch coupling taken out (next entry),
-   with a code error of 0.514 LSB.
+   with a code error of 0.514 LSB. ``join_charge`` reads 0.112 / 0.124 / 0.093 fC a side, 0.119 fC
+   at slow_cold on 1.98 V and 0.073 fC at fast_hot on 1.62 V.
 
 A row of dummies between the ladders against a common centroid
    A node's p and n units cannot both share their centroid and lie on either side of a row of
