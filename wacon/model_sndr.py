@@ -56,7 +56,12 @@ def main():
     ktc = noise_power(simulator.sine("ktc", pins, AMPLITUDE, CYCLES, COUNT, comparator=False)[2]) - quiet
     comparator = noise_power(simulator.sine("comparator", pins, AMPLITUDE, CYCLES, COUNT, ktc=False)[2]) - quiet
     whole = noise_power(codes)
-    budget = quiet + ktc + comparator
+    # The budget takes each noise source at the rms that the model injects. The power that one source
+    # adds to the noise-off record also changes how the last step quantizes, and summing those
+    # differences overstated the whole record by 1.4% at typical.
+    ktc_injected = math.sqrt(2 * 1.380649e-23 * values["temperature"] / values["c_sampled"])
+    comparator_injected = values["comparator_noise"] / values["gain"]
+    budget = quiet + ((ktc_injected ** 2 + comparator_injected ** 2) / weights.LSB ** 2)
     signal = (AMPLITUDE / weights.LSB) ** 2 / 2
 
     print(f"calibration: {clipped} clipped records dropped")
@@ -65,7 +70,7 @@ def main():
     print(f"sndr_db = {sndr:.6g}")
     print(f"sndr_raw_db = {sndr_raw:.6g}")
     print(f"sndr_noise_off_db = {sndr_db(quiet_codes, CYCLES):.6g}")
-    for name, power in (("noise_off", quiet), ("ktc", ktc), ("comparator", comparator)):
+    for name, power in (("noise_off", quiet), ("ktc_record", ktc), ("comparator_record", comparator)):
         print(f"{name}_mv = {millivolts(power):.6g}")
         if power > 0:
             print(f"{name}_alone_db = {10 * math.log10(signal / power):.6g}")
@@ -76,8 +81,8 @@ def main():
     print(f"budget_mv = {millivolts(budget):.6g}")
     print(f"whole_record_mv = {millivolts(whole):.6g}")
     print(f"budget_error_pct = {budget_error(budget, whole):.6g}")
-    print(f"ktc_equation_mv = {1e3 * math.sqrt(2 * 1.380649e-23 * values['temperature'] / values['c_sampled']):.6g}")
-    print(f"comparator_equation_mv = {1e3 * values['comparator_noise'] / values['gain']:.6g}")
+    print(f"ktc_equation_mv = {1e3 * ktc_injected:.6g}")
+    print(f"comparator_equation_mv = {1e3 * comparator_injected:.6g}")
     print(f"r_on_ohm = {values['r_on']:.6g}")
     print(f"c_sampled_ff = {values['c_sampled'] * 1e15:.6g}")
     print(f"comparator_noise_mv = {values['comparator_noise'] * 1e3:.6g}")
