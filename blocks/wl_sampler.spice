@@ -8,9 +8,12 @@ xinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 
 * late copy of sampleb for the bottom plate switch
 * the bottom plate must stay grounded until the gate is up, and must ground only after the gate is down
-* l=1 sets most of the delay
+* l=1 and the load capacitor set the delay, about 2 to 3.4 ns to release and 0.7 to 0.9 ns to ground
 xdelayp sampled sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelayn sampled sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The long devices release some 2 fC of channel charge onto sampled at each edge of sampleb. With only
+* the next gates as load it threw sampled to -0.68 and +2.44 V; 34 fF keeps it within 0.11 V of the rails.
+xdelayload sampled vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlatep holdb sampled vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlaten holdb sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -34,6 +37,9 @@ xbottom bottom holdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 * w=10 makes the gate fall in well under 100 ps; at w=2 the slow edge cost 15 dB of sfdr
 * two fingers with the gate node on the shared middle drain, the least junction on the boosted node
 xcascode gate vdda pull vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* Holds the cascode's source at vdda in track, so the cascode sees at most vin across it. Left to
+* float, that node sat a threshold below vdda and the cascode took 2.4 to 2.7 V with vin near vdda.
+xpullup pull sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull pull sampleb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * boost in track
