@@ -31,10 +31,15 @@ class Lines:
                 raise ValueError(f"{name}: change at {time:g} s is not after {history[-1][0]:g} s")
             history.append((time, level))
 
-    def sources(self, high="vdd"):
+    def sources(self, high="vdd", ramp=None):
+        """PWL sources through SOURCE_OHMS. With ramp (seconds) each line rises to its first level with the supply."""
         cards = []
         for name, history in self.events.items():
             points = [f"0 {{{high}*{history[0][1]}}}"]
+            if ramp:
+                if len(history) > 1 and history[1][0] <= ramp:
+                    raise ValueError(f"{name}: change at {history[1][0]:g} s is within the supply ramp")
+                points = [f"0 0 {ramp:g} {{{high}*{history[0][1]}}}"]
             for (_, before), (time, level) in zip(history, history[1:]):
                 points.append(f"{time:.6g} {{{high}*{before}}} {time + EDGE:.6g} {{{high}*{level}}}")
             cards.append(f"v{name} {name}_source 0 pwl({' '.join(points)})")
