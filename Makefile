@@ -51,7 +51,8 @@ review: layout
 
 # shortest bench of each block at the crossings of the supply, temperature and process ranges
 # The converter runs at one crossing only, fast_hot on the low supply, where the sampler's
-# on-resistance and the DAC range are tightest.
+# on-resistance and the DAC range are tightest, and the stress bench at slow_cold on the high
+# supply, where the sampler's devices took the most.
 REVIEW_CONFIG := benches/review.toml
 REVIEW_JOBS ?= 3
 slow_cold_1v98 := --corner slow_cold --at vdd=1.98
@@ -60,7 +61,7 @@ ss_passives_low := --corner ss_passives_low
 ff_passives_high := --corner ff_passives_high
 CROSSINGS := slow_cold_1v98 fast_hot_1v62 ss_passives_low ff_passives_high
 CROSSING_BENCHES := comparator comparator_noise sampler dac_steps join_charge
-CROSSING_RUNS := build/crossings/fast_hot_1v62/converter.status \
+CROSSING_RUNS := build/crossings/fast_hot_1v62/converter.status build/crossings/slow_cold_1v98/stress.status \
                  $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).status))
 
 crossings: layout

@@ -83,6 +83,12 @@ Operating conditions
    * - Ideal transfer
      - code = 512 + v / LSB, with LSB = 2.109 mV and v the differential input
 
+Full scale is +-1.08 V differential, each input pin at vcm +-0.54 V, and inputs beyond it saturate
+the code. The absolute range of each input pin is vss to vdda. When both pins sit within about
+0.25 V of the same rail, the first decision moves one top plate past that rail by half the first
+ladder step, and the devices on the top plates then take up to 2.34 V on a 1.98 V supply, more than the
+2.0 V that the project holds them to (design notes, Device stress).
+
 Conversion
 ----------
 

@@ -76,6 +76,112 @@ Bottom plate below ground at track start
    devices. The late copy of sampleb keeps it grounded until the gate is up; the dip is now
    -0.09 V (96.6 dB at typical, bench ``sampler``).
 
+Delay node beyond the rails
+   The late copy of sampleb came from a 0.42 um by 1 um inverter whose only load was the next
+   stage's gates, about 2 fF. At each edge of sampleb its long devices release some 2 fC of channel
+   charge onto node ``sampled``, which rose to 2.44 V and fell to -0.68 V at typical, and rose to
+   2.64 V at slow_cold on a 1.98 V supply. The drain junctions on that node were forward-biased and
+   the devices around it took 2.5 to 2.7 V. A 4 um square MIM capacitor (34 fF) now loads the
+   stage, and ``sampled`` stays within 0.11 V of the rails at typical, at fast_hot and at slow_cold
+   on 1.98 V. The bottom plate is now released 2.1 to 3.4 ns after sampleb falls (0.3 to 0.5 ns
+   before) and grounded 0.7 to 0.9 ns after it rises (0.15 to 0.17 ns), so the order that the two
+   ends of track need is kept with more margin. These figures come from a deck of one sampler with
+   its buffer and the ladder's load, outside the project.
+
+Bootstrap cascode with an input near vdda
+   In track the cascode's source (node ``pull``) floated a threshold below vdda while its drain,
+   the switch gate, sat at vin + vdda, so the cascode held vin plus a threshold. That was 2.4 V for
+   most of track with vin at 1.8 V at typical, and 2.7 V with vin at 1.98 V at slow_cold on a
+   1.98 V supply. A 0.42 um pmos driven by sampleb now holds ``pull`` at vdda in track, so the
+   cascode holds vin at most. As the gate falls at the end of track, ``pull`` is already low, and
+   with vin at vdda the cascode still takes 2.5 V at typical and 2.8 V at slow_cold on 1.98 V, above
+   2.0 V for 11 to 20 ps. The same deck as above gave these figures.
+
+   ``pull`` no longer draws its charge from the boost capacitor at the start of track, so the gate
+   rises further. The on-resistance over vin = 0.3 to 1.5 V fell at every corner and supply tried:
+   the worst is 252 ohm at fast_hot on 1.62 V (270 ohm before, read the same way with a forced
+   10 mV across the switch). A full-scale step settles within 1 uV in 200 ns and the held value
+   moves by at most 2 uV over 740 ns at typical, slow_cold and fast_hot. The sampler's SFDR is
+   107.6 dB at typical (108.8 dB before, bench ``sampler``). Row ``join_charge`` reads 0.114 /
+   0.129 / 0.092 fC at typical / slow_cold / fast_hot, 0.125 fC at slow_cold on 1.98 V and
+   0.073 fC at fast_hot on 1.62 V (bench ``join_charge``, with the extracted array).
+
+Bottom plate at the end of track with the input at vss
+   With vin at vss the input device turns off as soon as the gate starts to fall. The boost
+   capacitor's top still follows the gate through the top switch until ``control`` rises, and it
+   pushes the floating bottom plate to -0.45 V at typical and -0.54 V at slow_cold on 1.98 V, below
+   -0.3 V for 28 to 35 ps. The sampler before the two changes above did the same (-0.43 V for
+   21 ps). The spike is shorter than the 0.1 ns that the stress rows count, and it is not mended.
+
+Boost well at power-up
+   The n-wells of the recharge and top switches sit on the boost capacitor's top plate. While the
+   supply rises, that node charges only through the recharge switch's source junction until vdda
+   passes the pmos threshold, so the junction is forward-biased by 0.64 V at typical with the
+   200 ns supply ramp of the stress bench. An lvt recharge switch (2 um by 0.35 um) brought it to
+   0.19 V at typical and 0.11 V at fast_hot, but left 0.54 V at slow_cold on 1.98 V (a deck of one
+   sampler outside the project), and is not used. The case stays open (see Device stress).
+
+Device stress
+-------------
+
+The bench ``stress`` (``python3 -m wacon.stress``) powers the core up from zero supplies in 200 ns
+and then converts six frames, one a case, with the pins driven through 1 kohm: both at vss, both at
+vdd, each at one rail and the other at the other, and +-full scale. The ladder lines follow an ideal
+SAR on the expected steps, and a tie is decided 1. A first ngspice run lists the expanded deck,
+which gives the 408 MOSFETs of the core (the kit's gates included) with their terminal nodes, and
+the transient saves those nodes. A stress counts when it lasts 0.1 ns, and the run takes about
+3 minutes at a 0.1 ns step. At 0.5 ns the floating stack node of a kit nor2 sat near -0.95 V for a
+microsecond. At 0.05 ns the figures moved by less than 15 mV, except those of the comparator's latch
+nodes, which moved by up to 0.12 V between runs. Rows ``stress_voltage`` (2.0 V) and ``stress_forward`` (0.3 V) are the
+project's own and stand in signoff/pending.
+
+.. list-table:: Schematic core with the extracted array, bench ``stress``
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Corner
+     - Voltage, forward bias
+     - Worst devices
+   * - typical
+     - 2.203 V, 0.637 V
+     - kit and2 stack node 2.20 V, comparator latch 2.14 V and input pair 2.12 V, join and park
+       switches 2.04 V, sampler switch 2.00 V; boost well 0.64 V at power-up, kit and2 0.40 V,
+       comparator latch 0.34 V, ladder reset switches 0.33 V
+   * - slow_cold
+     - 1.982 V, 0.849 V
+     - kit and2 1.98 V; boost well 0.85 V at power-up, kit and2 0.36 V, ladder 0.32 V
+   * - fast_hot
+     - 2.336 V, 0.438 V
+     - comparator input pair 2.34 V, kit and2 2.25 V, join and park switches 2.21 V; ladder
+       0.44 V, sampler recharge switch 0.31 V at the end of track
+   * - slow_cold at 1.98 V
+     - 2.361 V, 0.863 V
+     - kit and2 2.36 V, comparator input pair 2.32 V, join and park switches 2.22 V, sampler
+       switch 2.18 V; boost well 0.86 V at power-up, ladder 0.42 V
+
+Before the two changes to the sampler, the bootstrap cascode and the delay node were the worst
+devices with an input pin near vdda (review cases R4.2 and R4.5). Neither is among the worst now.
+What is left has these causes:
+
+- When both pins sit at one rail, the first decision moves one top plate past it by half the first
+  step (0.24 V at vss and 0.20 V above vdd at typical), whichever way the comparator decides. The
+  devices on the top plates then take the supply plus that step: the comparator's input pair, the
+  join and park switches and the sampler switch. A cure lies in the ladder or its switching order,
+  not in the sampler.
+- The ladder lines return to their first state in the same clock edge that closes ladder_rst, so
+  the floating inner nodes fall 0.3 to 0.44 V below ground before the reset switches close.
+- The kit's gate netlists carry no junction areas, so the stack node of the and2 that drives the
+  park switches has almost no capacitance and no junction to ground. It falls 0.36 to 0.40 V below
+  ground as its inputs fall and stays there, and the figure is not a silicon one.
+- The boost well at power-up (Sampler, Boost well at power-up), and at fast_hot the recharge
+  switch's source junction, 0.31 V at the end of track with the pin at vdd, as the boost capacitor's
+  top follows the falling gate.
+
+The planted fault ``delay_load_left_out`` takes the load capacitor off the delay stage. It is caught
+at slow_cold, the one corner where ``stress_voltage`` is met (by 18 mV): the delay stage and the
+inverter after it take 2.092 V there, against 1.982 V without the fault (``signoff sim`` of
+``stress`` on a patched copy of the tree). At the other corners the row already fails without it.
+
 Core
 ----
 

@@ -340,6 +340,8 @@ def main():
         path.write_text(text)
         ngspice.run(path)
         time, voltages = read_raw(run.folder / "stress.raw")
+        # over 100 MB a corner, and nothing reads it again
+        (run.folder / "stress.raw").unlink()
         across, forward = stresses(time, voltages, found)
         top_across = worst(time, across, REPORTED)
         top_forward = worst(time, forward, REPORTED)
