@@ -33,11 +33,17 @@ class Lines:
                 raise ValueError(f"{name}: change at {time:g} s is not after {history[-1][0]:g} s")
             history.append((time, level))
 
-    def sources(self, high="vdd", edge=EDGE, ohms=SOURCE_OHMS):
-        """PWL sources, each through ohms, or straight onto the line where ohms is None."""
+    def sources(self, high="vdd", edge=EDGE, ohms=SOURCE_OHMS, ramp=None):
+        """PWL sources, each through ohms, or straight onto the line where ohms is None.
+
+        With ramp (seconds) each line rises to its first level with the supply."""
         cards = []
         for name, history in self.events.items():
             points = [f"0 {{{high}*{history[0][1]}}}"]
+            if ramp:
+                if len(history) > 1 and history[1][0] <= ramp:
+                    raise ValueError(f"{name}: change at {history[1][0]:g} s is within the supply ramp")
+                points = [f"0 0 {ramp:g} {{{high}*{history[0][1]}}}"]
             for (_, before), (time, level) in zip(history, history[1:]):
                 points.append(f"{time:.6g} {{{high}*{before}}} {time + edge:.6g} {{{high}*{level}}}")
             if ohms is None:
