@@ -469,8 +469,10 @@ Transistors steeper than the model
    now run at reltol 1e-4 and chgtol 1e-17, as the sampled-charge bench already did, the gain is
    read half a clock period after the sampling instant where the first decision is made, and the
    lines have the logic's edges. With that, the model and the transistors made the same twelve
-   decisions on all eight inputs (``model_sum_error_lsb`` 0, typical). The converter bench took
-   10.8 minutes on a loaded machine instead of about 5.
+   decisions on all eight inputs (``model_sum_error_lsb`` 0, typical). The conversion itself gave
+   the same decisions at those tolerances (7.3 minutes) and at its own (abstol 1e-10, chgtol
+   1e-15, 2.1 minutes), so it keeps its own. The characterisation takes about 3.3 minutes instead
+   of 1.2.
 
 Nulled steps aimed from constants
    The first six steps are read from a sample that the step brings back to balance, which needs

@@ -6,7 +6,7 @@ import sys
 from . import codes, model, ngspice, stimulus, weights
 from .bench import Run, supplies
 from .characterise import dac_range
-from .core import TIME_STEP, TOLERANCES, core_instance, input_sources
+from .core import TIME_STEP, core_instance, input_sources
 
 RAMP = 200e-9
 RELEASE = 420e-9
@@ -49,7 +49,7 @@ def conversion_deck(run, library, frames=FRAMES):
              f"vrst rst_n_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vdd}})",
              "rrst rst_n_source rst_n 50",
              "* the default abstol stops the run at a clock edge, on the current of the supplies",
-             TOLERANCES, ".options abstol=1e-10",
+             ".options abstol=1e-10 chgtol=1e-15",
              ".control",
              f"tran {TIME_STEP} {stop:.6g}",
              f"meas tran vdda_current avg i(vdda) from={start:.6g} to={start + frames * 16 * period:.6g}",

@@ -69,8 +69,9 @@ two trims, and measures 493 by 100 um.
 reports a coupling between each unit's metal4 patch and its own metal3 plate (5.83 fF for the unit,
 1.20 fF for the trim), although the capm plate between them is at the patch's potential and the
 kit's model already counts the capacitor's edge. wacon/patch_coupling.py subtracts that coupling
-from an extracted wl_dac for every MIM that it holds, and the converter prints the range with it
-taken out (`dac_range_no_patch_v`) beside the range that its row judges.
+from an extracted wl_dac for every MIM that it holds. The bench ladder_range_no_patch characterises
+the core on the array with that coupling taken out, and its row (dac_range_no_patch, at fast_hot)
+holds the range to the same 1.112 V as the row on the array as extracted.
 
 ## Model and calibration
 
@@ -86,7 +87,12 @@ The model takes its parameters from block runs in the same signoff run, at the s
 mismatch draw (wacon/model.py): the steps of every node both ways and the input gain from the core
 with the extracted array, the comparator's offset from a bisection on the core, the sampled
 capacitance and on-resistance from a differential step into the tracking core, and the
-comparator's input noise from `.noise` on the preamplifier (an estimate). Calibration converts a
+comparator's input noise from `.noise` on the preamplifier (an estimate). The gain is read half a
+clock period after the sampling instant, where the conversion makes its first decision, with the
+control lines at the logic's 200 ps edges. The first six steps are read from samples that each
+step brings back to balance, aimed from a first reading of every step in the same run, and every
+deck of the core runs at reltol 1e-4 and chgtol 1e-17, because the default tolerances moved the
+gain by 0.05% (design notes). Calibration converts a
 4096-point ramp over full scale with every noise source on and fits the twelve weights and the
 offset by least squares (wacon/estimator.py), dropping records whose decisions are all ones or all
 zeros. The fitted weights are the pins of every calibrated row: the converter bench builds its
@@ -96,9 +102,9 @@ beside them.
 
 | Bench | Record | Prints |
 |---|---|---|
-| model_sndr | 8192 conversions of a sine in bin 3687 at -1 dBFS, calibrated, every noise source on | sndr_db, the raw and noise-off SNDR, and the error budget (quantization, residual weight error, kT/C, comparator noise) |
-| model_linearity | 81920 conversions of a ramp over +-1.3 V (66 a code), calibrated | dnl_lsb, inl_lsb, missing codes (each a DNL of -1), the raw and noise-off figures |
-| converter | the eight DC inputs on transistors, and in the model with its noise off and the same pins | model_error_lsb beside the code errors |
+| model_sndr | 8192 conversions of a sine in bin 3687 at -1 dBFS, calibrated, every noise source on | sndr_db, the raw and noise-off SNDR, and the error budget: the noise-off record with the fitted weights plus kT/C and comparator noise at the rms that the model injects, against the whole record (budget_error_pct) |
+| model_linearity | 81920 conversions of a ramp over +-1.3 V (66 a code), calibrated, with every noise source on and again with all of them off | dnl_lsb, inl_lsb, missing codes (each a DNL of -1) with noise on and off, the raw and noise-off figures |
+| converter | the eight DC inputs on transistors, and in the model with its noise off and the same pins | model_error_lsb beside the code errors, and model_sum_error_lsb, the largest difference of the unrounded weighted sums |
 
 The estimator's tests (tests/test_estimator.py) plant unequal weights in synthetic records in both
 orders of a pattern. With inputs at the centre of each decision cell the fit returns every weight
