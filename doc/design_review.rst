@@ -167,6 +167,81 @@ fc758b9, before the array was drawn.
        the extracted array: 0.391 to 1.387 V at fast_hot, 0.391 to 1.394 V at typical, 0.552 to
        1.322 V at slow_cold, and at fast_hot on 1.62 V 0.394 to 1.388 V (``make crossings``), inside
        the 0.2 to 1.98 V where no junction conducts at 125 C and no device is over its rating.
+   * - R4.1
+     - The range in mismatch was run at typical only. At fast_hot mismatch samples 1 and 2 gave
+       1.1079 V and 1.1029 V, and 8 of 10 recorded seeds fell outside the offset window of the
+       nominal span. The offset (6.5 mV rms over ten seeds) was larger than the input pair gives.
+     - high
+     - @@R41FIX
+     - @@R41RUN
+   * - R4.2
+     - The sampler's long delay inverter threw its own output to -0.65 V and +2.43 V on every
+       sample, and no bench read device voltages.
+     - high
+     - The delay stage drives a 34 fF MIM load, several times the charge that its long devices
+       throw. The stress bench reads every MOSFET of the core through power-up and six frames
+       with the pins at both rails and at full scale.
+     - @@R42RUN
+   * - R4.3
+     - The range leaned on an extraction that counts Magic's coupling between each unit's metal4
+       patch and its bottom plate, and the inner nodes carried three times the plan's load.
+     - high
+     - The array is redrawn as two mirrored halves about a row of dummies, with one shared
+       bottom plate for each node's bridge (README, Drawn array). The unit is extracted alone
+       (``make lone-unit``: 5.83 fF from patch to plate, 3.9% of the kit's unit at typical), and
+       the bench ladder_range_no_patch characterises the core with that coupling removed.
+     - Every inner node now carries 15.30 fF and each top plate 4.23 fF, within the budgets that
+       the drawn unit gives (table below). @@R43RUN
+   * - R4.4
+     - Common mode 0.86 mV and step match 0.16%, from an asymmetric array.
+     - medium
+     - Mirrored halves with identical wiring, every free slot a dummy, a 2 um ring gap all round,
+       node-1, reset and vcm lines drawn the same for both ladders.
+     - @@R44RUN
+   * - R4.5
+     - The bootstrap cascode took 2.38 to 2.68 V with an input pin near vdda, and the datasheet
+       stated no absolute input range.
+     - medium
+     - A pmos pull-up holds the cascode's source at vdda during track, so the cascode takes at
+       most the input. The datasheet gives each pin's absolute range (vss to vdda) beside full
+       scale.
+     - @@R45RUN
+   * - R4.6
+     - The model agreed with the transistors with no margin: two inputs lie 0.014 LSB from a
+       rounding half, and the transistors were about 0.08% steeper than the model.
+     - medium
+     - The gain moved by 0.05% with the simulator's tolerances (design notes). The
+       characterisation now runs at reltol 1e-4 and chgtol 1e-17, reads the gain where the first
+       decision is made with the logic's edges, and aims the nulled steps from the run's own
+       first readings. ``converter`` prints model_sum_error_lsb, the largest difference of the
+       unrounded weighted sums.
+     - @@R46RUN
+   * - R4.7
+     - The error budget did not add up (0.697 mV of parts against 0.685 mV in the record).
+     - low
+     - The budget is the noise-off record with the fitted weights plus kT/C and comparator noise
+       at the rms that the model injects, and the weight residue is printed as a difference.
+     - Row ``model_budget`` (at most 1%): @@R47RUN
+   * - R4.8
+     - Missing codes were counted with noise on, which hid a code that a planted weight error
+       left out.
+     - low
+     - ``model_linearity`` also counts missing codes on a noise-off ramp.
+     - Row ``model_missing_codes`` (none allowed, five samples): @@R48RUN.
+       ``tests/test_model_linearity.py`` plants 1.5 LSB on the first weight of an ideal ladder
+       in the model and finds code 513 missing with noise off.
+   * - R4.9
+     - The control logic draws 138 uW, mostly clock, and the comparator clock's gate has no
+       gating check.
+     - medium
+     - Covered by later work on the logic (asynchronous mode and low-power logic).
+     - Not covered yet. The logic is unchanged, and its power in the datasheet is still 138.2 uW.
+   * - R4.10
+     - The documents said that only a part three sigma out would miss the range, DR10 counted the
+       dummies wrongly and R3.2 left out a budget.
+     - low
+     - The README, datasheet and this table take their figures from the runs that they name.
+     - DR10 and R3.2 above give the redrawn array's counts and budgets. @@R410RUN
 
 Extracted loads
 ---------------
