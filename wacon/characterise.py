@@ -74,7 +74,7 @@ def steps_deck(run):
     return "\n".join(cards + [".end", ""]), toggles, nulled
 
 
-def offset_deck(run):
+def offset_deck(run, span=TRIM_SPAN, rounds=TRIM_ROUNDS):
     """A bisection on the input at which the first decision flips, with the DAC at its initial state."""
     lines = stimulus.core_lines()
     held = _track(lines, 20e-9, 200e-9)
@@ -87,10 +87,10 @@ def offset_deck(run):
              f"vinn vinn_source 0 dc {low}", "rinn vinn_source vinn 1000",
              *lines.sources(),
              ".control",
-             f"let low = {-TRIM_SPAN}",
-             f"let high = {TRIM_SPAN}",
+             f"let low = {-span}",
+             f"let high = {span}",
              "let round = 0",
-             f"while round < {TRIM_ROUNDS}",
+             f"while round < {rounds}",
              "  let middle = (low + high) / 2",
              f"  let plus = {run.vcm} + middle / 2",
              f"  let minus = {run.vcm} - middle / 2",
@@ -113,7 +113,7 @@ def offset_deck(run):
     return "\n".join(cards + [".end", ""])
 
 
-def read_bisection(text, where):
+def read_bisection(text, where, span=TRIM_SPAN):
     """(threshold, low, high) in volts from the offset deck's log.
 
     A decision read that fails inside the loop would leave the previous round's value in place,
@@ -124,8 +124,8 @@ def read_bisection(text, where):
     threshold, low, high = ngspice.need(ngspice.values(text), ["threshold", "trim_low", "trim_high"], where)
     if not low <= threshold <= high:
         raise ngspice.SimulationError(f"{where}: the threshold {threshold:g} V is not within its bounds")
-    if min(abs(low), abs(high)) >= TRIM_SPAN * 0.999:
-        raise ngspice.SimulationError(f"{where}: the threshold lies outside +-{TRIM_SPAN * 1e3:g} mV")
+    if min(abs(low), abs(high)) >= span * 0.999:
+        raise ngspice.SimulationError(f"{where}: the threshold lies outside +-{span * 1e3:g} mV")
     return threshold, low, high
 
 
