@@ -5,10 +5,11 @@ wl_comparator decision time at 2.3 mV overdrive
 .include ../blocks/wl_comparator.spice
 
 * timing
-* Four evaluations: -50 mV, +2.3 mV, +50 mV, -2.3 mV. The input steps at each falling
-* clock edge, as the DAC does, so each small decision follows a full reset and a large
-* decision of the opposite sign.
-.param period={1/fclk} half={0.5/fclk} t0={0.5/fclk}
+* A zeroing phase with both inputs at vcm comes first, as the core's track phase does. Then four
+* evaluations: -50 mV, +2.3 mV, +50 mV, -2.3 mV. The input steps at each falling clock edge, as
+* the DAC does, so each small decision follows a full reset and a large decision of the opposite
+* sign.
+.param period={1/fclk} half={0.5/fclk} tzero=250n t0={tzero+0.5/fclk}
 .param vbig=50m vsmall=2.3m
 .param tstep1={t0+half} tstep2={t0+period+half} tstep3={t0+2*period+half}
 
@@ -17,9 +18,9 @@ vsupa vdda 0 {vdd}
 vsupd vddd 0 {vdd}
 
 * inputs, 1 kohm source into the top-plate load
-vinp sp 0 pwl(0 {vcm-vbig/2} {tstep1} {vcm-vbig/2} {tstep1+1n} {vcm+vsmall/2}
+vinp sp 0 pwl(0 {vcm} {tzero} {vcm} {tzero+1n} {vcm-vbig/2} {tstep1} {vcm-vbig/2} {tstep1+1n} {vcm+vsmall/2}
 + {tstep2} {vcm+vsmall/2} {tstep2+1n} {vcm+vbig/2} {tstep3} {vcm+vbig/2} {tstep3+1n} {vcm-vsmall/2})
-vinn sn 0 pwl(0 {vcm+vbig/2} {tstep1} {vcm+vbig/2} {tstep1+1n} {vcm-vsmall/2}
+vinn sn 0 pwl(0 {vcm} {tzero} {vcm} {tzero+1n} {vcm+vbig/2} {tstep1} {vcm+vbig/2} {tstep1+1n} {vcm-vsmall/2}
 + {tstep2} {vcm-vsmall/2} {tstep2+1n} {vcm-vbig/2} {tstep3} {vcm-vbig/2} {tstep3+1n} {vcm+vsmall/2})
 rsp sp inp 1k
 rsn sn inn 1k
@@ -37,7 +38,12 @@ vclk ckg 0 pulse(0 {vdd} {t0} 1n 1n {half-1n} {period})
 rclk ckg ckb 50
 xbclk ckb 0 0 vddd vddd cclk sky130_fd_sc_hd__buf_2
 
-xdut inp inn cclk outp outn vdda 0 wl_comparator
+* zeroing phase through the core's gate
+vzero zg 0 pwl(0 {vdd} {tzero} {vdd} {tzero+1n} 0)
+rzero zg zb 50
+xbzero zb zb 0 0 vddd vddd zero sky130_fd_sc_hd__and2_1
+
+xdut inp inn cclk zero outp outn vdda 0 wl_comparator
 
 * next stage
 xlp outp 0 0 vddd vddd outp_y sky130_fd_sc_hd__buf_1

@@ -45,7 +45,7 @@ xpark track track_late vss vss vddd vddd park sky130_fd_sc_hd__and2_1
 xparkn park vss vss vddd vddd park_n sky130_fd_sc_hd__inv_1
 
 * comparator
-xcmp cinp cinn cclk outp outn vdda vss wl_comparator
+xcmp cinp cinn cclk park outp outn vdda vss wl_comparator
 xbcp outp vss vss vddd vddd cmp sky130_fd_sc_hd__buf_1
 * matching load on the unused side
 xbcn outn vss vss vddd vddd cmp_n sky130_fd_sc_hd__buf_1

@@ -1,7 +1,12 @@
-.subckt wl_comparator inp inn clk outp outn vdda vss
+.subckt wl_comparator inp inn clk zero outp outn vdda vss
 
 * preamplifier bias
-xrb vdda nbias vss sky130_fd_pr__res_high_po w=0.35 l=225 $ about 5 uA into the mirror, tracks the load resistors
+* Two load resistors in series at a quarter of the tail current drop what a load drops at half of it,
+* so vbias follows the preamplifier's output level over corners, supply and temperature.
+xrb1 vdda vmid vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
+xrb2 vmid vbias vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
+xrb3 vbias nbias vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 225 um in all, about 5 uA into the mirror
+xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ holds vbias while the zeroing switches close
 xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, wide for a low tail saturation voltage
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
 
@@ -16,13 +21,24 @@ xrl2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
 xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ sets the noise bandwidth, 29 fF on the node at the low cap corner
 xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ same as xc1
 
+* output offset storage
+* While zero is high (the core's park phase) the inputs sit at vcm, the latch inputs are held at
+* vbias, and each coupling capacitor stores its side of the preamplifier's offset times its gain.
+* The bottom plates face the preamplifier outputs, whose resistors absorb their substrate load.
+xcc1 lat_in_p pre_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 0.94 of the swing against the latch gate, and it band-limits the stored noise
+xcc2 lat_in_n pre_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcc1
+xmz1 lat_in_p zero vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard threshold, off by at least 0.4 V of gate drive at every swing of the latch input
+xmz2 lat_in_n zero vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmz1
+cwz1 pre_p vss 2f
+cwz2 pre_n vss 2f
+
 * clock inverter
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the second tail only
 xmcp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the nmos
 
 * latch first stage
-xmf1 fa pre_p ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, its offset referred through the preamplifier is about 0.6 mV rms
-xmf2 fb pre_n ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmf1
+xmf1 fa lat_in_p ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, its offset referred through the preamplifier is about 0.6 mV rms
+xmf2 fb lat_in_n ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmf1
 xmft ftail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the first stage integrates for longer than the clkb delay
 xmfr1 fa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge, 31 ns to do it
 xmfr2 fb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmfr1
