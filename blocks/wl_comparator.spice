@@ -11,10 +11,9 @@ xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
 
 * preamplifier
-* The input pair sets almost all of the offset, which the DAC range pays for. Its input
-* capacitance (about 50 fF a side with the gain's Miller share) joins the top plate only after
-* sampling, so it divides the signal and the steps alike and costs no range.
-xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 5.6 um2 for about 3.2 mV rms, lvt keeps the tail out of triode at slow_cold
+* The input capacitance (about 50 fF a side with the gain's Miller share) joins the top plate only
+* after sampling, so it divides the signal and the steps alike and costs no range.
+xm1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 5.6 um2 for the noise, its offset is stored; lvt keeps the tail out of triode at slow_cold
 xm2 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ same as xm1
 xrl1 vdda pre_n vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 96 kohm, the 0.95 V drop sets the gain near 10
 xrl2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
@@ -25,20 +24,21 @@ xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ same as xc1
 * While zero is high (the core's park phase) the inputs sit at vcm, the latch inputs are held at
 * vbias, and each coupling capacitor stores its side of the preamplifier's offset times its gain.
 * The bottom plates face the preamplifier outputs, whose resistors absorb their substrate load.
-xcc1 lat_in_p pre_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 0.94 of the swing against the latch gate, and it band-limits the stored noise
+xcc1 lat_in_p pre_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes 0.95 of the swing, and its load on the preamplifier while zeroing limits the stored noise
 xcc2 lat_in_n pre_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcc1
-xmz1 lat_in_p zero vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard threshold, off by at least 0.4 V of gate drive at every swing of the latch input
-xmz2 lat_in_n zero vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmz1
-cwz1 pre_p vss 2f
-cwz2 pre_n vss 2f
+xmz1 lat_in_p zero vbias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt to conduct at slow_cold, its leakage at fast_hot moves the stored level by 0.02 mV over ten decisions
+xmz2 lat_in_n zero vbias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as xmz1
+* bottom plates of the coupling capacitors to substrate, estimated
+cbp1 pre_p vss 2f
+cbp2 pre_n vss 2f
 
 * clock inverter
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the second tail only
 xmcp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the nmos
 
 * latch first stage
-xmf1 fa lat_in_p ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, its offset referred through the preamplifier is about 0.6 mV rms
-xmf2 fb lat_in_n ftail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmf1
+xmf1 fa lat_in_p ftail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2, the largest share of what the stored offset leaves
+xmf2 fb lat_in_n ftail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmf1
 xmft ftail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the first stage integrates for longer than the clkb delay
 xmfr1 fa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge, 31 ns to do it
 xmfr2 fb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xmfr1
