@@ -62,10 +62,14 @@ def test_renamed_copy_keeps_the_ports_and_body():
     assert ".subckt second_shifted a b vss" in text
 
 
-@pytest.mark.parametrize("nominal, shifted", [(1e-3, 3e-3), (3e-3, 1e-3), (-1e-3, 1e-3)])
-def test_contribution_is_the_move_either_way(nominal, shifted):
-    assert offset_budget.contribution(nominal, shifted, False) == pytest.approx(2e-3)
-    assert offset_budget.contribution(nominal, shifted, True) == pytest.approx(2e-3 * math.sqrt(2))
+@pytest.mark.parametrize("plus, minus", [(1e-3, 5e-3), (5e-3, 1e-3), (-2e-3, 2e-3)])
+def test_contribution_is_half_the_move_between_the_shifts(plus, minus):
+    assert offset_budget.contribution(plus, minus, False) == pytest.approx(2e-3)
+    assert offset_budget.contribution(plus, minus, True) == pytest.approx(2e-3 * math.sqrt(2))
+
+
+def test_a_move_common_to_both_shifts_cancels():
+    assert offset_budget.contribution(83e-6 + 1e-3, 83e-6 - 1e-3, False) == pytest.approx(1e-3)
 
 
 @pytest.mark.parametrize("value", [None, float("nan")])

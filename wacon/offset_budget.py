@@ -1,4 +1,4 @@
-"""Input offset of the core's first decision by source, from the bisection with one device shifted by its own sigma."""
+"""Input offset of the core's first decision by source, from bisections with one device shifted by its own sigma either way."""
 
 import math
 import re
@@ -136,12 +136,15 @@ def rename(text, block, name):
     return text + "\n" + " ".join([".subckt", name, *ports]) + text[begin:end] + f".ends {name}\n"
 
 
-def contribution(nominal, shifted, paired):
-    """Offset in volts that one source adds in quadrature, from the bisections without and with its one-sigma shift."""
-    for value in (nominal, shifted):
+def contribution(plus, minus, paired):
+    """Offset in volts that one source adds in quadrature, from the bisections with its one-sigma shift either way.
+
+    Both runs carry the same inserted source, so a change of the time steps that the insertion alone
+    causes cancels. It moved the threshold of the zeroed comparator by about 80 uV."""
+    for value in (plus, minus):
         if value is None or not math.isfinite(value):
             raise BudgetError("a bisection gave no threshold")
-    return abs(shifted - nominal) * (math.sqrt(2) if paired else 1.0)
+    return abs(plus - minus) / 2 * (math.sqrt(2) if paired else 1.0)
 
 
 def groups(rows):
@@ -192,22 +195,24 @@ def main():
         text = core_text if block == "wl_adc" else cells_text
         line = instance_line(text, block, instance)
         amount = sigma(line)
-        label = f"{block}_{instance}"
-        if block == "wl_sampler":
-            cells = shift(rename(cells_text, "wl_sampler", "wl_sampler_shifted"), "wl_sampler_shifted", instance, amount)
-            core = re.sub(r"^(xsp\s.*\s)wl_sampler\s*$", r"\1wl_sampler_shifted", core_text, count=1, flags=re.M)
-            if core == core_text:
-                raise BudgetError("no xsp line in wl_adc")
-        elif block == "wl_adc":
-            cells, core = cells_text, shift(core_text, block, instance, amount)
-        else:
-            cells, core = shift(cells_text, block, instance, amount), core_text
-        moved = threshold(run, label, cells, core)
-        value = contribution(nominal, moved, paired)
+        moved = []
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            if block == "wl_sampler":
+                cells = shift(rename(cells_text, "wl_sampler", "wl_sampler_shifted"), "wl_sampler_shifted", instance,
+                              sign * amount)
+                core = re.sub(r"^(xsp\s.*\s)wl_sampler\s*$", r"\1wl_sampler_shifted", core_text, count=1, flags=re.M)
+                if core == core_text:
+                    raise BudgetError("no xsp line in wl_adc")
+            elif block == "wl_adc":
+                cells, core = cells_text, shift(core_text, block, instance, sign * amount)
+            else:
+                cells, core = shift(cells_text, block, instance, sign * amount), core_text
+            moved.append(threshold(run, f"{block}_{instance}_{name}", cells, core))
+        value = contribution(*moved, paired)
         rows.append((group, value))
         unit = "%" if any(token in RESISTOR_MATCHING for token in line.split()) else "mV"
         table.append(f"| {group} | {instance} | {amount * (100 if unit == '%' else 1e3):.3g} {unit} "
-                     f"| {(nominal - moved) * 1e3:+.4f} mV | {value * 1e3:.4f} mV |")
+                     f"| {(moved[1] - moved[0]) / 2 * 1e3:+.4f} mV | {value * 1e3:.4f} mV |")
 
     (run.folder / "budget.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
