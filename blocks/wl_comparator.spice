@@ -26,7 +26,7 @@ xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ same as xc1
 * The bottom plates face the preamplifier outputs, whose resistors absorb their substrate load.
 xcc1 lat_in_p pre_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes 0.95 of the swing, and its load on the preamplifier while zeroing limits the stored noise
 xcc2 lat_in_n pre_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcc1
-xmz1 lat_in_p zero vbias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt to conduct at slow_cold, its leakage at fast_hot moves the stored level by 0.02 mV over ten decisions
+xmz1 lat_in_p zero vbias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt to conduct at slow_cold; leakage and kickback move the stored level by 0.04 mV over ten decisions at fast_hot
 xmz2 lat_in_n zero vbias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as xmz1
 * bottom plates of the coupling capacitors to substrate, estimated
 cbp1 pre_p vss 2f

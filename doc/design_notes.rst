@@ -50,6 +50,225 @@ Offset of a mismatch sample against the extracted range
    (fast_hot) and the sampled charge 0.126 fC (slow_cold), from the same command for comparator,
    comparator_noise and join_charge at the three corners.
 
+Offset taken from the DAC range
+   The range row counts the comparator's offset against the ladder's span, and at fast_hot the
+   nominal span leaves an offset window of only -0.8 to +2.8 mV. Over five fixed seeds the
+   core's first decision drew 6.85, 11.90, -4.23, 0.71 and 3.94 mV at fast_hot (6.10 mV standard
+   deviation) and 7.90, 11.10, -4.17, 0.63 and 4.11 mV at slow_cold (5.99 mV), so most parts
+   missed the window (``signoff sim benches/review.toml offset --samples 5``, commit 11ef56c).
+
+   The offset was budgeted by sensitivity (bench ``offset_budget`` of benches/review.toml). In a
+   copy of the core without mismatch, one device at a time takes a shift of its own mismatch
+   sigma, a source in series with its gate or, for a load resistor, a longer body. The core's
+   first-decision bisection (+-40 mV in 14 rounds, 5 uV) gives the move, the device's partner on
+   the other side counts the same, and the groups add in quadrature. Each sigma comes from the
+   kit's matching constants (5.456 mV um for the lvt nmos, 3.356 for the nmos, 5.856 for the
+   pmos, 2.06% um for the body of the high poly resistor). The kit's standard nmos model
+   multiplies its whole threshold shift by factors of length and width, so a 0.5 by 0.15 um
+   device draws 44 mV, 3.6 times what its area gives. Before storage each move was read from a
+   shift one way. After it, each is read from shifts both ways, because the inserted source alone
+   moved the zeroed comparator's threshold by about 80 uV. The budget at fast_hot is as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - Before (commit 11ef56c)
+        - With output offset storage
+      * - Input pair (5.6 by 1 um, lvt)
+        - 3.63 mV
+        - 0.00 mV
+      * - Load resistors
+        - 0.49 mV
+        - 0.00 mV
+      * - Latch first stage
+        - 0.88 mV
+        - 0.42 mV
+      * - Latch second stage
+        - 0.25 mV
+        - 0.35 mV
+      * - Latch output inverters and SR latch
+        - 0.00 mV
+        - 0.03 mV
+      * - Zeroing switches
+        - none
+        - 0.01 mV
+      * - Join switches
+        - 0.15 mV
+        - 0.17 mV
+      * - Park switches
+        - 0.02 mV
+        - 0.14 mV
+      * - Samplers
+        - 0.10 mV
+        - 0.20 mV
+      * - Total, rms at the core's input
+        - 3.78 mV
+        - 0.62 mV
+
+   The budget leaves no unexplained part. A mismatch run that isolates blocks confirmed it on the
+   same five seeds at fast_hot: with ``.param MC_MM_SWITCH=0`` inside every subcircuit but one,
+   each device keeps its own draw, and the comparator alone gave 6.98, 12.30, -4.17, 0.95 and
+   4.19 mV. The samplers gave at most 0.27 mV, the array 0.03 mV, the core's own switches 0.38 mV
+   and the standard cells 0.46 mV. The draws of the pair, read with ``@m...[delvto]``, times the
+   budget's sensitivities predict 6.90, 12.02, -3.85, 0.81 and 4.06 mV. The pair's difference
+   lay 2.2 and 3.1 sigma out in seeds 1 and 2, so the 6.5 mV rms over ten seeds was a small
+   sample. The expected spread is 3.8 mV, still too much for the window.
+
+Choice of the cancellation
+   Two ways of taking the offset off the range were compared.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - 
+        - Output offset storage
+        - Trim set by the calibration
+      * - Offset left
+        - 0.62 mV rms (latch, switches, samplers)
+        - one trim step over the square root of 12, plus the drift after calibration
+      * - Drift with temperature
+        - stored again in every track phase
+        - up to 1.05 mV between slow_cold and fast_hot on the same seed, not followed
+      * - Noise
+        - the level frozen at the end of zeroing, 0.06 to 0.08 mV in quadrature
+        - none added
+      * - Power
+        - none; the bias is tapped from the existing bias resistor and the phase is park
+        - a current trim DAC of a few microamperes and its register
+      * - Area
+        - two 7 um MIM squares, a 3.8 um one, two switches
+        - about six binary trim legs, six register bits
+      * - Interfaces
+        - one comparator port (zero)
+        - six trim lines through wl_adc from wl_sar, and a calibration step that bisects the trim
+          code
+
+   Offset storage was chosen. It needs no extra phase, because the preamplifier's inputs are
+   already parked at vcm during track, and it follows the drift.
+
+Output offset storage
+   Each preamplifier output reaches the latch's first stage through a coupling capacitor (MIM,
+   7 by 7 um, about 100 fF, bottom plate on the preamplifier). While zero (the core's park) is
+   high, an lvt nmos switch holds each latch input at vbias, so each capacitor stores its side of
+   the preamplifier's output at zero input, offset times gain included. vbias is a tap on the
+   existing bias resistor: two resistors of a load's size at a quarter of the tail current drop
+   what a load drops at half of it, and vbias sits 8 to 43 mV above the preamplifier's output
+   level over the three corners at -40 and 125 C. A 3.8 um MIM holds it while the switches
+   close.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Port
+        - Direction
+        - Function
+      * - inp, inn
+        - in
+        - preamplifier inputs (cinp, cinn in wl_adc)
+      * - clk
+        - in
+        - high to evaluate, low to reset the latch
+      * - zero
+        - in
+        - high to store the preamplifier's offset, with inp and inn at vcm (park in wl_adc)
+      * - outp, outn
+        - out
+        - SR latch outputs, held through reset
+      * - vdda, vss
+        - supply
+        - analog supply and ground
+
+   The coupling capacitors pass 0.95 of the swing against the latch gates. While the switches are
+   closed they load each preamplifier output with their full value, which limits the noise that
+   the opening switches freeze. The comparator_noise deck adds that frozen noise in quadrature:
+   a second ``.noise`` run with zero high reads the whole noise across the latch inputs and refers
+   it through the preamplifier's gain and the coupling, because ``.noise`` does not see sampled
+   noise. The comparator bench now zeroes for 250 ns with both inputs at vcm before its four
+   evaluations, as the core does in track.
+
+   The preamplifier's own offset (3.6 mV rms at the core's input) times its gain of 11.3 is about
+   40 mV across its outputs, against a swing of about 0.9 V a side, so it never saturates on its own offset. The
+   bench ``comparator_hold`` of benches/review.toml zeroes, decides +2.3 mV, holds 1.08 V or 0.2 V
+   for ten decisions and decides +2.3 mV again. The stored level moved by 0.031, 0.144 and
+   0.042 mV referred to the input at typical, slow_cold and fast_hot (leakage and kickback
+   together), well under the 2.1 mV LSB.
+
+Zeroing switches too weak at slow_cold
+   With standard nmos switches of 0.42 by 0.15 um the estimate at slow_cold, 125 C was 0.265 mV,
+   0.157 mV of it frozen at the end of zeroing. Their thermal noise floor showed about 108 kohm,
+   so the latch inputs followed the preamplifier's noise up to tens of megahertz. The switches are
+   now ``nfet_01v8_lvt`` 0.84 by 0.15 um, and the frozen noise fell to 0.080 mV. Off with vss on
+   the gate, they lose 0.04 mV of stored level over ten large decisions at fast_hot.
+
+First latch stage after storage
+   With storage, the first stage of 2 by 0.3 um was the largest remainder (0.67 mV rms over five
+   seeds at fast_hot). At 4 by 0.3 um the spread fell to 0.56 mV and the worst delay rose from
+   0.719 to 0.781 ns (slow_cold, 125 C).
+
+Park switches settling at slow_cold
+   Storage makes the core's park switches part of the offset. Any part of a preamplifier input
+   that the park has not brought to vcm by the end of track is stored with the gain and then
+   mostly disappears when the input joins the 646 fF top plate, so about 93% of the park's
+   residue becomes offset where before only about 7% did. At slow_cold the lvt park nmos alone
+   conducts, and from the offset bench's start (inputs at 0.69 V after the operating point) it
+   left 1.7 mV between the two inputs after 200 ns. Its sensitivity at slow_cold (the
+   ``offset_budget`` method run for the park, join and latch devices alone) is 2.0 mV rms, and
+   the five seeds at slow_cold gave 1.88, -0.11, 0.54, 1.32 and -3.72 mV (2.20 mV). With a 1 us
+   track the same seed 5 gave -0.91 mV. In conversion the inputs start each track near vcm, and
+   at typical the bisection and the conversion agree (``offset_mv`` 0.05 to 0.22 mV and
+   ``offset_conversion_mv`` 0.07 to 0.17 mV over three seeds). A wider park nmos or a longer
+   track is open for the core. Wider zeroing switches and vbias 0.1 V lower did not change the
+   slow_cold spread (2.38 mV).
+
+Latch inputs above the supply
+   The precharge edge kicks the latch inputs through the first stage's gate-drain capacitance.
+   After a full-scale decision at fast_hot (1.98 V supply) they reach 2.19 V (bench
+   ``comparator_hold``). In the design before storage the same gates, then the preamplifier
+   outputs, reached 2.16 V in the same sequence. Both exceed 2.0 V and remain open for the stress
+   bench. A vbias 0.1 V lower takes about 0.1 V off, at some cost in first-stage speed.
+
+Results with output offset storage
+   Schematic core and comparator, extracted array. Before is commit 11ef56c.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - Offset, 5 seeds, fast_hot (bench ``offset``)
+        - 6.10 mV
+        - 0.56 mV (0.40, -0.09, 0.17, -0.17, -1.06)
+      * - Offset, 5 seeds, slow_cold
+        - 5.99 mV
+        - 2.20 mV, see the park entry above
+      * - comparator_delay, worst (slow_cold, 125 C)
+        - 0.854 ns
+        - 0.781 ns
+      * - comparator_delay, typical / fast_hot at 125 C
+        - 0.591 / 0.435 ns
+        - 0.604 / 0.492 ns
+      * - comparator_noise, typical / slow_cold / fast_hot
+        - 0.230 / 0.220 / 0.245 mV
+        - 0.226 / 0.223 / 0.237 mV
+      * - converter, typical: code_error, model_error, dac_range_v, power_uw
+        - 0.514 LSB, within 1 LSB, 1.1223 V, 54.4 uW (recorded above, not rerun)
+        - 0.514 LSB, 1 LSB, 1.1226 V, 54.3 uW
+      * - converter, typical, seeds 1 to 3: dac_range_v
+        - 1.1123 V at worst (seed 2, recorded above)
+        - 1.1223, 1.1224, 1.1229 V
+      * - converter, typical, seeds 1 to 3: code_error, model_error, power_uw
+        - not rerun
+        - 0.514, 0.514, 0.857 LSB; 0, 0, 1 LSB; 52.9, 57.0, 56.0 uW
+      * - join_charge, typical / fast_hot
+        - 0.110 / 0.092 fC
+        - 0.123 / 0.108 fC
+
+   The sampled charge rose by about 0.015 fC, because the preamplifier's input charge at joining
+   now sees floating latch inputs, and stays within the 0.15 fC row. The converter at slow_cold
+   and fast_hot, and its range in mismatch at those corners, were not run after the change.
+
 Sampler
 -------
 

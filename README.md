@@ -21,7 +21,7 @@ than from binary matching.
 | wl_sampler | blocks/wl_sampler.spice | bootstrapped NMOS switch, one per side |
 | wl_driver | blocks/wl_driver.spice | bottom-plate inverter between VREFP and VREFN |
 | wl_dac | blocks/wl_dac.spice | both ladders, 44 drivers, inner-node reset switches |
-| wl_comparator | blocks/wl_comparator.spice | resistor-loaded preamplifier, double-tail latch, SR latch |
+| wl_comparator | blocks/wl_comparator.spice | resistor-loaded preamplifier with output offset storage, double-tail latch, SR latch |
 | wl_adc | blocks/wl_adc.spice | the core: samplers, DAC, join switches, comparator, interface buffers, decoupling |
 | wl_sar | rtl/wl_sar.sv | 16-cycle frame, decision register, weighted sum with rounding and saturation |
 | wl_adc_model | model/wl_adc_model.sv | real-number model of the core around the same wl_sar |
