@@ -36,8 +36,9 @@ def test_failed_decision_read_fails():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_threshold_at_the_end_of_the_span_fails(sign):
-    low, high = sorted([sign * 7.998e-2, sign * 8.0e-2])
-    pinned = f"threshold = {sign * 7.999e-2}\ntrim_low = {low}\ntrim_high = {high}\n"
+    span = characterise.TRIM_SPAN
+    low, high = sorted([sign * 0.99975 * span, sign * span])
+    pinned = f"threshold = {sign * 0.9999 * span}\ntrim_low = {low}\ntrim_high = {high}\n"
     with pytest.raises(ngspice.SimulationError, match="outside"):
         characterise.read_bisection(pinned, "here")
 

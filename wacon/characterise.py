@@ -9,8 +9,10 @@ from .core import TIME_STEP, TOLERANCES, core_instance, input_sources
 
 SMALL_VOLTS = 0.02
 DWELL = 40e-9
-TRIM_SPAN = 0.08
-TRIM_ROUNDS = 13
+# With the preamplifier's offset stored, the front end's offset stays within a few millivolts, and
+# +-20 mV in 11 rounds resolves 20 uV.
+TRIM_SPAN = 0.02
+TRIM_ROUNDS = 11
 # the first six nodes move the top plates so far that the preamplifier's input capacitance changes
 NULLED_NODES = range(1, 7)
 
