@@ -39,10 +39,22 @@ cwcn cinn vss 2f
 
 * break-before-make from sample
 xdly track vss vss vddd vddd track_late sky130_fd_sc_hd__dlygate4sd3_1
-xjoin track track_late vss vss vddd vddd join sky130_fd_sc_hd__nor2_1
-xjoinn join vss vss vddd vddd join_n sky130_fd_sc_hd__inv_1
-xpark track track_late vss vss vddd vddd park sky130_fd_sc_hd__and2_1
-xparkn park vss vss vddd vddd park_n sky130_fd_sc_hd__inv_1
+* join and park from the core's own gates
+* The kit's gate netlists carry no junction areas, and the stack node of its and2 fell 0.4 V below
+* ground with nothing to clamp it. The device on track sits at the rail in both stacks, so the stack
+* node follows the output when track moves first. Series devices are twice the parallel width.
+xjoinpt joinmid track vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoinpl join track_late joinmid vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoinnt join track vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xjoinnl join track_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xjoinip join_n join vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjoinin join_n join vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xparkpt park_n track vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkpl park_n track_late vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparknl park_n track_late parkmid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xparknt parkmid track vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xparkip park park_n vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkin park park_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * comparator
 xcmp cinp cinn cclk outp outn vdda vss wl_comparator

@@ -29,7 +29,7 @@ xswitch vout gate vin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.7
 xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * recharge in hold
-xcharge top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcharge top gate vdda well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * w=3 holds the bottom plate near vss while the gate charges; at w=1 it dipped to -0.5 V
 xbottom bottom holdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -43,11 +43,21 @@ xpullup pull sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xpull pull sampleb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * boost in track
-xtop gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop gate control top well sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * At turn-off the boost capacitor falls with the gate and its bottom plate draws charge from vin
 * through xinput while the switch still conducts, an amount that grows with vin. Long and narrow
 * keeps that small: at w=1 l=0.15 the sampled charge bowed by 0.19 fC at typical (join_charge).
 xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* well of the recharge and top switches
+* On the boost capacitor's top this well charged only through the recharge switch's source junction
+* while the supply rose, 0.64 to 0.86 V forward. It is now a node of its own, which the capacitor holds
+* near vdda until xwellcharge conducts. xwelltop ties it to top in track. xwellcharge is the stronger,
+* so that the well stays at vdda when top dips below it at the end of track.
+xwellcharge well gate vdda well sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwelltop well control top well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 3 um the well lagged top at the end of track and the top switches took 2.1 to 2.25 V.
+xwellcap well vdda sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * control of the top switch
 * once the gate is up, xfollow holds control on the bottom plate so that |vgs| of xtop stays at vdd

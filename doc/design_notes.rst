@@ -114,12 +114,56 @@ Bottom plate at the end of track with the input at vss
    21 ps). The spike is shorter than the 0.1 ns that the stress rows count, and it is not mended.
 
 Boost well at power-up
-   The n-wells of the recharge and top switches sit on the boost capacitor's top plate. While the
-   supply rises, that node charges only through the recharge switch's source junction until vdda
-   passes the pmos threshold, so the junction is forward-biased by 0.64 V at typical with the
-   200 ns supply ramp of the stress bench. An lvt recharge switch (2 um by 0.35 um) brought it to
-   0.19 V at typical and 0.11 V at fast_hot, but left 0.54 V at slow_cold on 1.98 V (a deck of one
-   sampler outside the project), and is not used. The case stays open (see Device stress).
+   The n-well of the recharge and top switches sat on the boost capacitor's top plate. While the
+   supply rose, that node charged only through the recharge switch's source junction until vdda
+   passed the pmos threshold, so the junction was forward-biased by 0.64 V at typical, 0.85 V at
+   slow_cold and 0.86 V at slow_cold on 1.98 V with the 200 ns supply ramp of the stress bench. At
+   fast_hot the same junction reached 0.31 V at the end of track, as top followed the falling gate
+   below vdda. An lvt recharge switch (2 um by 0.35 um) brought the power-up figure to 0.19 V at
+   typical and 0.11 V at fast_hot, but left 0.54 V at slow_cold on 1.98 V (a deck of one sampler
+   outside the project), and is not used.
+
+   The well is now a node of its own (``well``). A 1.5 um MIM capacitor (about 7 fF) from vdda holds
+   it up until the supply passes the pmos threshold, a 2 um pmos gated by the switch gate
+   (``xwellcharge``) ties it to vdda in hold, and a 1 um pmos gated by ``control``
+   (``xwelltop``) ties it to top in track. The well then stays within 0.3 V of vdda at power-up and
+   at the end of track, and the largest forward bias in the sampler is 0.288 V at slow_cold on 1.98 V (power-up) and
+   0.296 V at typical (end of track with the pin at vss). Sizes that were tried on the way, all
+   with bench ``stress`` on the schematic core:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Well arrangement
+        - Outcome
+      * - 3 um capacitor (23 fF), ``xwellcharge`` 0.42 um gated by the switch gate, ``xwelltop``
+          0.84 um
+        - power-up bias gone, but the well lagged top at the end of track and ``xwellcharge``
+          took 2.34 V at typical and 2.75 V at slow_cold on 1.98 V
+      * - the same with ``xwellcharge`` 1 um and ``xwelltop`` 2 um
+        - 2.06 V and 2.36 V
+      * - ``xwellcharge`` gated by top
+        - ``xwellcharge`` relieved, but the recharge and top switches took 2.21 V at slow_cold on
+          1.98 V, because the lagging well slowed top's fall
+      * - the top switch's body back on top
+        - 2.24 V there, 0.34 V forward at typical at the end of track, and 0.27 V on the top
+          switch's drain junction at power-up
+      * - 1.5 um capacitor, ``xwellcharge`` 2 um gated by the switch gate, ``xwelltop`` 1 um, the
+          top switch's body on top
+        - 0.29 V on the top switch's drain junction at power-up at slow_cold on 1.98 V
+      * - the same with the top switch's body on the well (used)
+        - no sampler device among the worst at any corner above 2.18 V or 0.3 V
+
+   In track the well and its capacitor hang on top through ``xwelltop`` and take some of the boost.
+   A deck of one sampler outside the project, with 10 mV forced across the switch, reads the
+   on-resistance at fast_hot on 1.62 V as 274 ohm at vin = 1.5 V (244 ohm before), 229 ohm at
+   0.9 V (221 ohm) and 201 ohm at 0.3 V (200 ohm), and at typical as 180 ohm at 1.5 V (175 ohm).
+   The same deck with a 14 um boost capacitor gave 246 ohm at fast_hot on 1.62 V, but that size
+   was not run through the other benches, so the 12 um capacitor stays and the loss is open. The
+   sampler's SFDR is 106.7 dB at typical (107.6 dB before, bench ``sampler``). Row ``join_charge``
+   reads 0.112 / 0.124 / 0.055 fC at typical / slow_cold / fast_hot, 0.121 fC at slow_cold on
+   1.98 V and 0.034 fC at fast_hot on 1.62 V (bench ``join_charge``, extracted array).
 
 Device stress
 -------------
@@ -128,7 +172,7 @@ The bench ``stress`` (``python3 -m wacon.stress``) powers the core up from zero 
 and then converts six frames, one a case, with the pins driven through 1 kohm: both at vss, both at
 vdd, each at one rail and the other at the other, and +-full scale. The ladder lines follow an ideal
 SAR on the expected steps, and a tie is decided 1. A first ngspice run lists the expanded deck,
-which gives the 408 MOSFETs of the core (the kit's gates included) with their terminal nodes, and
+which gives the 410 MOSFETs of the core (the kit's gates included) with their terminal nodes, and
 the transient saves those nodes. A stress counts when it lasts 0.1 ns, and the run takes about
 3 minutes at a 0.1 ns step. At 0.5 ns the floating stack node of a kit nor2 sat near -0.95 V for a
 microsecond. At 0.05 ns the figures moved by less than 15 mV, except those of the comparator's latch
@@ -143,21 +187,37 @@ project's own and stand in signoff/pending.
      - Voltage, forward bias
      - Worst devices
    * - typical
-     - 2.203 V, 0.637 V
-     - kit and2 stack node 2.20 V, comparator latch 2.14 V and input pair 2.12 V, join and park
-       switches 2.04 V, sampler switch 2.00 V; boost well 0.64 V at power-up, kit and2 0.40 V,
-       comparator latch 0.34 V, ladder reset switches 0.33 V
+     - 2.145 V, 0.345 V
+     - comparator latch 2.15 V and input pair 2.13 V, park and join switches 2.05 V, sampler
+       switch 2.00 V; comparator latch 0.35 V, ladder reset switches 0.32 V, sampler well 0.30 V
+       at the end of track
    * - slow_cold
-     - 1.982 V, 0.849 V
-     - kit and2 1.98 V; boost well 0.85 V at power-up, kit and2 0.36 V, ladder 0.32 V
+     - 1.912 V, 0.302 V
+     - comparator input pair 1.91 V; ladder reset switches 0.30 V, sampler well 0.285 V at
+       power-up
    * - fast_hot
-     - 2.336 V, 0.438 V
-     - comparator input pair 2.34 V, kit and2 2.25 V, join and park switches 2.21 V; ladder
-       0.44 V, sampler recharge switch 0.31 V at the end of track
+     - 2.348 V, 0.426 V
+     - comparator input pair 2.35 V and latch 2.24 V, join and park switches 2.22 V, sampler
+       switch 2.15 V; ladder reset switches 0.43 V
    * - slow_cold at 1.98 V
-     - 2.361 V, 0.863 V
-     - kit and2 2.36 V, comparator input pair 2.32 V, join and park switches 2.22 V, sampler
-       switch 2.18 V; boost well 0.86 V at power-up, ladder 0.42 V
+     - 2.394 V, 0.426 V
+     - comparator latch 2.39 V and input pair 2.32 V, join and park switches 2.23 V, sampler
+       switch 2.18 V; ladder reset switches 0.43 V, comparator latch 0.41 V, sampler well 0.29 V
+       at power-up
+
+Before these figures the worst devices were the sampler's boost well at power-up (0.64 V at
+typical, 0.85 V at slow_cold, 0.86 V at slow_cold on 1.98 V) and the stack node of the kit's and2
+that drove the park switches (2.20 to 2.36 V, and 0.36 to 0.40 V below ground). The worst figures
+were 2.203 V, 0.637 V at typical, 1.982 V, 0.849 V at slow_cold, 2.336 V, 0.438 V at fast_hot
+and 2.361 V, 0.863 V at slow_cold on 1.98 V. The boost well is mended in the sampler (Sampler,
+Boost well at power-up). The park and join signals now come from gates of the core's own, drawn
+at transistor level with junction areas: a nor2 gives join and a nand2 gives park_n, each
+followed by an inverter. In both stacks the device driven by track sits at the rail, so that
+when track moves first the stack node is tied to the output and never floats at a rail, and the
+break-before-make order of the delayed copy is kept. None of their twelve devices is among the
+worst at any corner. At slow_cold on 1.98 V the comparator's SR latch (2.394 V) now takes
+the place of the and2 (2.361 V). Its nodes move by up to 0.12 V between runs, and the tree before
+the changes was not run again to tell whether it moved.
 
 Before the two changes to the sampler, the bootstrap cascode and the delay node were the worst
 devices with an input pin near vdda (review cases R4.2 and R4.5). Neither is among the worst now.
@@ -166,21 +226,39 @@ What is left has these causes:
 - When both pins sit at one rail, the first decision moves one top plate past it by half the first
   step (0.24 V at vss and 0.20 V above vdd at typical), whichever way the comparator decides. The
   devices on the top plates then take the supply plus that step: the comparator's input pair, the
-  join and park switches and the sampler switch. A cure lies in the ladder or its switching order,
-  not in the sampler.
+  join and park switches and the sampler switch.
 - The ladder lines return to their first state in the same clock edge that closes ladder_rst, so
-  the floating inner nodes fall 0.3 to 0.44 V below ground before the reset switches close.
-- The kit's gate netlists carry no junction areas, so the stack node of the and2 that drives the
-  park switches has almost no capacitance and no junction to ground. It falls 0.36 to 0.40 V below
-  ground as its inputs fall and stays there, and the figure is not a silicon one.
-- The boost well at power-up (Sampler, Boost well at power-up), and at fast_hot the recharge
-  switch's source junction, 0.31 V at the end of track with the pin at vdd, as the boost capacitor's
-  top follows the falling gate.
+  the floating inner nodes fall 0.3 to 0.43 V below ground before the reset switches close.
+- The series stacks of the comparator's SR latch take 2.09 to 2.39 V, and their stack nodes fall
+  0.26 to 0.41 V below ground, in the frames with both pins at vdd, where the inputs are tied.
+- The sampler's well keeps 0.29 to 0.30 V of forward bias (power-up at slow_cold, end of track at
+  typical), within the row by a few millivolts.
+
+The first two have these cures, none of which was tried:
+
+- Top plates past a rail. The rail is passed because the top plates sample the pins themselves
+  and the ladder then moves both plates by half a step in opposite directions. The ladder and
+  the switching order are fixed by wl_dac and wl_sar, and limiting the pins' absolute range would
+  narrow the datasheet. A cure in the core would make the devices on the top plates tolerate the
+  supply plus 0.24 V: the join and park switches and the sampler switch as ``nfet_g5v0d10v5`` and
+  ``pfet_g5v0d10v5`` devices, and the comparator's input pair likewise, which costs on-resistance
+  (a thick-oxide switch needs several times the width for the same resistance, and injects that
+  much more charge onto the top plates) and the comparator's speed and offset, which
+  would have to be designed again. A cure in the switching would hold the first step back when
+  the sampled common mode lies within half a step of a rail, which needs a change to wl_sar.
+- Inner nodes below ground. The lines should move only once the reset switches conduct. In
+  wl_adc this takes a delay cell (``sky130_fd_sc_hd__dlygate4sd3_1``, as for the join switches)
+  ahead of each of the 44 line buffers, or one gate a line that holds the line until a delayed copy of lrst has
+  risen. The cost is 44 cells, some 0.5 ns of every ladder step out of a 31 ns half cycle, and
+  the skew between the delay cells, which the half cycle absorbs. It was not simulated, and the
+  reset switches must also be fast enough to hold the nodes while the lines move. In wl_sar the same order would
+  come from returning the lines one half cycle after ladder_rst, which is not open to change.
 
 The planted fault ``delay_load_left_out`` takes the load capacitor off the delay stage. It is caught
-at slow_cold, the one corner where ``stress_voltage`` is met (by 18 mV): the delay stage and the
-inverter after it take 2.092 V there, against 1.982 V without the fault (``signoff sim`` of
-``stress`` on a patched copy of the tree). At the other corners the row already fails without it.
+at slow_cold, the one corner where ``stress_voltage`` is met (1.912 V): with the fault the delay
+stage and the inverter after it take 2.087 V there, and the forward bias reaches 0.511 V
+(``signoff sim`` of ``stress`` on a patched copy of the tree). At the other corners the row already
+fails without it.
 
 Core
 ----
