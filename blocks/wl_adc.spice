@@ -29,10 +29,11 @@ xjnp topn join_n cinn vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as
 * preamplifier inputs parked at vcm during track, so the pair holds its balanced gate charge
 * The pmos halves are standard-threshold: an lvt pmos, off with its gate at vddd, leaked 27 nA from
 * the joined top plate to vcm at ff, 125 C on a 1.62 V supply and bowed the sampled charge. The lvt
-* nmos alone parks at slow_cold, where the residue left from the last conversion is millivolts.
-xhpn cinp park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* nmos alone parks at slow_cold, and with the preamplifier's offset stored whatever it leaves
+* unsettled becomes offset: at 0.84 um five seeds gave 2.2 mV rms there, at 1.68 um 0.74 mV.
+xhpn cinp park vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhpp cinp park_n vcm vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xhnn cinn park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhnn cinn park vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhnp cinn park_n vcm vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
 cwcp cinp vss 2f
 cwcn cinn vss 2f
