@@ -762,13 +762,13 @@ Transistors steeper than the model
    simulator's tolerances (0.92107 at the defaults, 0.92153 at reltol 1e-4 and chgtol 1e-17 or
    1e-16, 0.92139 with reltol alone) and by 0.06% between two read times at the conversion's own
    tolerances, while the bench's line edges (1 ns through 50 ohm against the logic's 200 ps) moved
-   it by 0.014% and the comparator clock not at all. The characterisation decks and the conversion
-   now run at reltol 1e-4 and chgtol 1e-17, as the sampled-charge bench already did, the gain is
-   read half a clock period after the sampling instant where the first decision is made, and the
-   lines have the logic's edges. With that, the model and the transistors made the same twelve
-   decisions on all eight inputs (``model_sum_error_lsb`` 0, typical). The conversion itself gave
-   the same decisions at those tolerances (7.3 minutes) and at its own (abstol 1e-10, chgtol
-   1e-15, 2.1 minutes), so it keeps its own. The characterisation takes about 3.3 minutes instead
+   it by 0.014% and the comparator clock not at all. The characterisation decks now run at reltol
+   1e-4 and chgtol 1e-16 (1e-17 gave the same gain within 0.001% and took a fifth longer), the
+   gain is read half a clock period after the sampling instant where the first decision is made,
+   and the lines have the logic's edges. With that, the model and the transistors made the same
+   twelve decisions on all eight inputs (``model_sum_error_lsb`` 0, typical). The conversion gave
+   the same decisions at the tight tolerances (7.3 minutes) and at its own (abstol 1e-10, chgtol
+   1e-15, 2.1 minutes), so it keeps its own. The characterisation takes about 2.8 minutes instead
    of 1.2.
 
 Nulled steps aimed from constants

@@ -211,7 +211,7 @@ fc758b9, before the array was drawn.
        rounding half, and the transistors were about 0.08% steeper than the model.
      - medium
      - The gain moved by 0.05% with the simulator's tolerances (design notes). The
-       characterisation now runs at reltol 1e-4 and chgtol 1e-17, reads the gain where the first
+       characterisation now runs at reltol 1e-4 and chgtol 1e-16, reads the gain where the first
        decision is made with the logic's edges, and aims the nulled steps from the run's own
        first readings. ``converter`` prints model_sum_error_lsb, the largest difference of the
        unrounded weighted sums.

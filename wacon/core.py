@@ -8,9 +8,9 @@ EDGE = 1e-9
 # changed no code and moved no ladder step by more than 50 uV, and took five times as long.
 TIME_STEP = "0.5n"
 # The default charge tolerance of 10 fC and reltol of 1e-3 let the sampler's turn-off err by tenths
-# of a femtocoulomb, which moved the gain read on a 20 mV input by 0.05%. These agree with
-# reltol 1e-5, trtol 1 within 0.005 fC.
-TOLERANCES = ".options reltol=1e-4 chgtol=1e-17"
+# of a femtocoulomb, which moved the gain read on a 20 mV input by 0.05%. With chgtol 1e-16 the
+# gain matched a run at 1e-17 within 0.001% in a sixth less time.
+TOLERANCES = ".options reltol=1e-4 chgtol=1e-16"
 
 
 def core_ports():

@@ -13,7 +13,7 @@ import sys
 
 from . import ngspice, stimulus
 from .bench import Run, supplies
-from .core import TOLERANCES, core_instance, input_sources
+from .core import core_instance, input_sources
 from .weights import FULL_SCALE
 
 POINTS = 9
@@ -41,6 +41,9 @@ def charge_amplifier(side, node, reset, reference="vcm"):
 
 
 RESET_MODEL = ".model feedback_reset sw vt={vdd/2} vh=0.01 ron=1k roff=1e15"
+# The default charge tolerance of 10 fC and reltol of 1e-3 let the sampler's turn-off err by tenths
+# of a femtocoulomb, as large as the row. These agree with reltol 1e-5, trtol 1 within 0.005 fC.
+TOLERANCES = ".options reltol=1e-4 chgtol=1e-17"
 
 
 def charge_reads(name, side, begin, end):

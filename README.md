@@ -91,7 +91,7 @@ comparator's input noise from `.noise` on the preamplifier (an estimate). The ga
 clock period after the sampling instant, where the conversion makes its first decision, with the
 control lines at the logic's 200 ps edges. The first six steps are read from samples that each
 step brings back to balance, aimed from a first reading of every step in the same run, and every
-deck of the core runs at reltol 1e-4 and chgtol 1e-17, because the default tolerances moved the
+deck of the core runs at reltol 1e-4 and chgtol 1e-16, because the default tolerances moved the
 gain by 0.05% (design notes). Calibration converts a
 4096-point ramp over full scale with every noise source on and fits the twelve weights and the
 offset by least squares (wacon/estimator.py), dropping records whose decisions are all ones or all
