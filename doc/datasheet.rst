@@ -4,9 +4,9 @@ wacon-ladder datasheet
 wacon-ladder is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 (sky130A) at 1.8 V, made to
 sample phase current in a motor-control chip. Two bootstrapped NMOS switches sample the input on
 the top plates of a sub-binary capacitive DAC, a bridge-connected ladder of 148 MIM units with a
-radix near 1.87. Twelve comparisons on a double-tail comparator with a resistor-loaded
-preamplifier resolve each sample, and the control logic forms the output code as the weighted sum
-of the twelve decisions. The weights and an offset are pins. They are set by foreground
+radix near 1.87. Twelve comparisons on a double-tail comparator resolve each sample. Its
+resistor-loaded preamplifier stores its own offset on coupling capacitors in every track phase.
+The control logic forms the output code as the weighted sum of the twelve decisions. The weights and an offset are pins. They are set by foreground
 calibration, in which a least-squares fit to the decisions of a known ramp gives the weights, so
 the accuracy comes from calibration rather than from binary matching.
 

@@ -172,7 +172,11 @@ fc758b9, before the array was drawn.
        1.1079 V and 1.1029 V, and 8 of 10 recorded seeds fell outside the offset window of the
        nominal span. The offset (6.5 mV rms over ten seeds) was larger than the input pair gives.
      - high
-     - @@R41FIX
+     - The preamplifier stores its own offset on two coupling capacitors while its inputs are
+       parked at vcm in track (output offset storage, design notes), which left 0.62 mV rms in the
+       budget by source at fast_hot. The park nmos is twice as wide, so the parked inputs settle at
+       slow_cold. The range in mismatch has its own short bench (ladder_range, the steps and the
+       offset bisection without the conversion) and the array is redrawn (R4.3).
      - @@R41RUN
    * - R4.2
      - The sampler's long delay inverter threw its own output to -0.65 V and +2.43 V on every

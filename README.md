@@ -240,13 +240,14 @@ are make targets:
 | Target | Runs | Output |
 |---|---|---|
 | `make review` | the ladder and sampled-charge benches at the three corners | build/review/ |
-| `make crossings` | comparator, comparator_noise, sampler, dac_steps and join_charge at the four crossings below, and the converter at fast_hot on 1.62 V | build/crossings/summary.txt |
+| `make crossings` | comparator, comparator_noise, sampler, dac_steps and join_charge at the four crossings below, the converter at fast_hot on 1.62 V and the stress bench at slow_cold on 1.98 V | build/crossings/summary.txt |
 | `make mismatch-spread` | the converter at typical for ten fixed seeds (`SPREAD_SAMPLES=N` for another count) | build/mismatch-spread/spread.txt |
 | `make logic-reset` | the reset test of the control logic in Icarus | build/logic_reset/ |
 | `make logic-flow` | the control logic through ORFS to a routed layout, then timed at the slow and fast corners | build/logic_flow/spec/logic_flow/typical/orfs/ |
 | `make logic-power` | power of the routed control logic (`VCD=path`, `SCOPE=top/instance`); runs logic-flow first when the layout is missing or older than its sources | build/logic_power/power.log |
 | `make datasheet-plots` | model_linearity and model_sndr at typical without mismatch, then the datasheet's plots from their records (needs Matplotlib) | doc/transfer_error.png, doc/dnl_inl.png, doc/spectrum.png |
 | `make lone-unit` | the array's unit and trim drawn and extracted alone, against the kit's MIM model at the three corners | build/extracted/wl_dac_lone_unit.spice and wl_dac_lone_trim.spice, and a table on the terminal |
+| `make range-spread` | the bench ladder_range at fast_hot for seeds 1 to 30 (`RANGE_SAMPLES=N` for another count); fails when the mean less three sigma lies under 1.112 V | build/range-spread/spread.md |
 | `make offset-spread` | the offset bench of benches/review.toml (the core's bisection on its first decision) for seeds 1 to 30 at slow_cold and fast_hot, about 40 minutes on 3 cores | build/offset-spread/spread.md |
 
 The crossings are the corners that the supply, temperature and process ranges allow beyond the
