@@ -408,20 +408,20 @@ project's own and stand in signoff/pending.
    * - typical
      - 2.145 V, 0.345 V
      - comparator latch 2.15 V and input pair 2.13 V, park and join switches 2.05 V, sampler
-       switch 2.00 V; comparator latch 0.35 V, ladder reset switches 0.32 V, sampler well 0.30 V
+       switch 2.00 V; comparator latch 0.35 V, node 1's a-driver pull-ups 0.32 V, sampler well 0.30 V
        at the end of track
    * - slow_cold
      - 1.912 V, 0.302 V
-     - comparator input pair 1.91 V; ladder reset switches 0.30 V, sampler well 0.285 V at
+     - comparator input pair 1.91 V; node 1's a-driver pull-ups 0.30 V, sampler well 0.285 V at
        power-up
    * - fast_hot
      - 2.348 V, 0.426 V
      - comparator input pair 2.35 V and latch 2.24 V, join and park switches 2.22 V, sampler
-       switch 2.15 V; ladder reset switches 0.43 V
+       switch 2.15 V; node 1's a-driver pull-ups 0.43 V
    * - slow_cold at 1.98 V
      - 2.394 V, 0.426 V
      - comparator latch 2.39 V and input pair 2.32 V, join and park switches 2.23 V, sampler
-       switch 2.18 V; ladder reset switches 0.43 V, comparator latch 0.41 V, sampler well 0.29 V
+       switch 2.18 V; node 1's a-driver pull-ups 0.43 V, comparator latch 0.41 V, sampler well 0.29 V
        at power-up
 
 Before these figures the worst devices were the sampler's boost well at power-up (0.64 V at
@@ -446,14 +446,17 @@ What is left has these causes:
   step (0.24 V at vss and 0.20 V above vdd at typical), whichever way the comparator decides. The
   devices on the top plates then take the supply plus that step: the comparator's input pair, the
   join and park switches and the sampler switch.
-- The ladder lines return to their first state in the same clock edge that closes ladder_rst, so
-  the floating inner nodes fall 0.3 to 0.43 V below ground before the reset switches close.
+- When a pin steps from vss to vdd in track, the top plate follows it within a few nanoseconds
+  and lifts node 1's a plate above vrefp through its 155 fF faster than the driver's 1 um pull-up
+  can hold it. The pull-up's n-well is on vrefp, so its drain junction is forward-biased (``x70``
+  on the n ladder and ``x134`` on the p ladder in the extracted array). These devices were first
+  read as the ladder's reset switches (Inner nodes at the start of a frame, below).
 - The series stacks of the comparator's SR latch take 2.09 to 2.39 V, and their stack nodes fall
   0.26 to 0.41 V below ground, in the frames with both pins at vdd, where the inputs are tied.
 - The sampler's well keeps 0.29 to 0.30 V of forward bias (power-up at slow_cold, end of track at
   typical), within the row by a few millivolts.
 
-The first two have these cures, none of which was tried:
+The first two have these cures. Neither is in the design, and only the second was simulated:
 
 - Top plates past a rail. The rail is passed because the top plates sample the pins themselves
   and the ladder then moves both plates by half a step in opposite directions. The ladder and
@@ -465,13 +468,37 @@ The first two have these cures, none of which was tried:
   much more charge onto the top plates) and the comparator's speed and offset, which
   would have to be designed again. A cure in the switching would hold the first step back when
   the sampled common mode lies within half a step of a rail, which needs a change to wl_sar.
-- Inner nodes below ground. The lines should move only once the reset switches conduct. In
-  wl_adc this takes a delay cell (``sky130_fd_sc_hd__dlygate4sd3_1``, as for the join switches)
-  ahead of each of the 44 line buffers, or one gate a line that holds the line until a delayed copy of lrst has
-  risen. The cost is 44 cells, some 0.5 ns of every ladder step out of a 31 ns half cycle, and
-  the skew between the delay cells, which the half cycle absorbs. It was not simulated, and the
-  reset switches must also be fast enough to hold the nodes while the lines move. In wl_sar the same order would
-  come from returning the lines one half cycle after ladder_rst, which is not open to change.
+- Node 1's a plate above vrefp. The pull-up must carry the plate's share of the top plate's slew
+  with less drop. With node 1's two a-driver pull-ups twice as wide (2 um) in a copy of the
+  extracted array, the plate rose at most 0.254 V (n) and 0.260 V (p) above vrefp at fast_hot,
+  against 0.425 V and 0.426 V as drawn (the ``stress`` deck of that corner, saving only the
+  ladder's nodes). A pull-up well on vdda instead of vrefp would leave 0.3 V of margin. Either
+  change belongs to wl_dac and the drawn array, and neither has been run through the other benches.
+
+Inner nodes at the start of a frame (attempt)
+   The forward bias of 0.30 to 0.43 V was first put down to the ladder's inner nodes falling below
+   ground, because the lines return to their first state in the clock edge that raises ladder_rst.
+   As an attempt, the 44 line buffers in wl_adc were replaced by ``sky130_fd_sc_hd__dlygate4sd3_1``
+   cells, to move the lines after lrst. At typical, ``stress`` then gave 2.244 V and 0.325 V
+   against 2.210 V and 0.317 V without the change (schematic core with the extracted array), with
+   the same device worst, node 1's a-driver pull-up. The delay cells were not kept. Without them
+   the same tree gave 1.963 V and 0.302 V at slow_cold, 2.450 V and 0.426 V at fast_hot, and
+   2.410 V and 0.426 V at slow_cold on 1.98 V, with the comparator's input pair and node 1's
+   a-driver pull-ups worst at each.
+
+   The lines do not take the inner nodes below ground. They return to the state in which the nodes
+   were reset, so they carry the nodes back towards vcm. The lowest inner node was p2 at 0.287 V at
+   fast_hot over the six frames and 0.290 V at typical over the first three, both just after the
+   p pin steps from vdd to vss and pulls the top plate down (the ``stress`` deck of each corner,
+   schematic core with the extracted array, saving only the ladder's nodes).
+
+   The reset switches do not hold the nodes while the lines move. At typical the buffered lines
+   pass half the supply 0.64 to 0.78 ns after the clock edge and lrst 1.48 ns after it (2.45 ns to
+   90%), and at fast_hot 0.55 to 0.70 ns and 1.23 ns. The delay cell adds only 0.33 ns at typical,
+   so its lines (0.96 to 1.14 ns) still lead lrst, and p2 moved from 1.142 V to 0.915 V within
+   1.9 ns of the edge, against 0.905 V with the buffers. A 0.42 um switch on a node of about
+   1.9 pF settles in tens of nanoseconds (p2 was still 0.38 V from vcm 50 ns after the edge at
+   typical, with the input step in between), so a delay of a few nanoseconds changes when the nodes move but not how far.
 
 The planted fault ``delay_load_left_out`` takes the load capacitor off the delay stage. It is caught
 at slow_cold, the one corner where ``stress_voltage`` is met (1.912 V): with the fault the delay
