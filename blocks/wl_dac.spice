@@ -6,7 +6,7 @@
 + rst vrefp vrefn vcm vss
 
 * p ladder, node 1 is the top plate
-xsp1 topp pa1 pb1 vrefp vrefn vss wl_dac_shunt
+xsp1 topp pa1 pb1 vrefp vrefn vss wl_dac_shunt_top
 xsp2 p2 pa2 pb2 vrefp vrefn vss wl_dac_shunt
 xsp3 p3 pa3 pb3 vrefp vrefn vss wl_dac_shunt
 xsp4 p4 pa4 pb4 vrefp vrefn vss wl_dac_shunt
@@ -43,7 +43,7 @@ xrp10 p10 rst vcm vss wl_dac_reset
 xrp11 p11 rst vcm vss wl_dac_reset
 
 * n ladder
-xsn1 topn na1 nb1 vrefp vrefn vss wl_dac_shunt
+xsn1 topn na1 nb1 vrefp vrefn vss wl_dac_shunt_top
 xsn2 n2 na2 nb2 vrefp vrefn vss wl_dac_shunt
 xsn3 n3 na3 nb3 vrefp vrefn vss wl_dac_shunt
 xsn4 n4 na4 nb4 vrefp vrefn vss wl_dac_shunt
@@ -77,6 +77,14 @@ xrn8 n8 rst vcm vss wl_dac_reset
 xrn9 n9 rst vcm vss wl_dac_reset
 xrn10 n10 rst vcm vss wl_dac_reset
 xrn11 n11 rst vcm vss wl_dac_reset
+.ends
+
+.subckt wl_dac_shunt_top node ina inb vrefp vrefn vss
+* node 1, the top plate, with the stronger drivers
+xca node a sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcb node b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xda ina a vrefp vrefn vss wl_driver_top
+xdb inb b vrefp vrefn vss wl_driver_top
 .ends
 
 .subckt wl_dac_shunt node ina inb vrefp vrefn vss

@@ -391,12 +391,12 @@ The bench ``stress`` (``python3 -m wacon.stress``) powers the core up from zero 
 and then converts six frames, one a case, with the pins driven through 1 kohm: both at vss, both at
 vdd, each at one rail and the other at the other, and +-full scale. The ladder lines follow an ideal
 SAR on the expected steps, and a tie is decided 1. A first ngspice run lists the expanded deck,
-which gives the 410 MOSFETs of the core (the kit's gates included) with their terminal nodes, and
+which gives the 424 MOSFETs of the core (the kit's gates included) with their terminal nodes, and
 the transient saves those nodes. A stress counts when it lasts 0.1 ns, and the run takes about
 3 minutes at a 0.1 ns step. At 0.5 ns the floating stack node of a kit nor2 sat near -0.95 V for a
 microsecond. At 0.05 ns the figures moved by less than 15 mV, except those of the comparator's latch
-nodes, which moved by up to 0.12 V between runs. Rows ``stress_voltage`` (2.0 V) and ``stress_forward`` (0.3 V) are the
-project's own and stand in signoff/pending.
+nodes, which moved by up to 0.12 V between runs. Rows ``stress_voltage`` (2.0 V) and
+``stress_forward`` (0.3 V) are the project's own, and ``stress_voltage`` stands in signoff/pending.
 
 .. list-table:: Schematic core with the extracted array, bench ``stress``
    :header-rows: 1
@@ -406,23 +406,21 @@ project's own and stand in signoff/pending.
      - Voltage, forward bias
      - Worst devices
    * - typical
-     - 2.145 V, 0.345 V
-     - comparator latch 2.15 V and input pair 2.13 V, park and join switches 2.05 V, sampler
-       switch 2.00 V; comparator latch 0.35 V, node 1's a-driver pull-ups 0.32 V, sampler well 0.30 V
-       at the end of track
+     - 2.207 V, 0.296 V
+     - comparator input pair 2.21 V and latch 2.07 V, park and join switches 2.05 V; sampler well
+       0.30 V at the end of track, comparator latch 0.27 V
    * - slow_cold
-     - 1.912 V, 0.302 V
-     - comparator input pair 1.91 V; node 1's a-driver pull-ups 0.30 V, sampler well 0.285 V at
-       power-up
+     - 1.962 V, 0.285 V
+     - comparator input pair 1.96 V, node 2's reset switch 1.89 V; sampler well 0.285 V at
+       power-up, join switch 0.25 V
    * - fast_hot
-     - 2.348 V, 0.426 V
-     - comparator input pair 2.35 V and latch 2.24 V, join and park switches 2.22 V, sampler
-       switch 2.15 V; node 1's a-driver pull-ups 0.43 V
+     - 2.446 V, 0.274 V
+     - comparator input pair 2.45 V and latch 2.25 V, join and park switches 2.22 V; comparator
+       latch 0.27 V, sampler switch and join switch 0.235 V, node 2's a-driver pull-up 0.22 V
    * - slow_cold at 1.98 V
-     - 2.394 V, 0.426 V
-     - comparator latch 2.39 V and input pair 2.32 V, join and park switches 2.23 V, sampler
-       switch 2.18 V; node 1's a-driver pull-ups 0.43 V, comparator latch 0.41 V, sampler well 0.29 V
-       at power-up
+     - 2.407 V, 0.398 V
+     - comparator input pair 2.41 V and latch 2.38 V, join and park switches 2.23 V; comparator
+       latch 0.40 V, sampler well 0.29 V at power-up
 
 Before these figures the worst devices were the sampler's boost well at power-up (0.64 V at
 typical, 0.85 V at slow_cold, 0.86 V at slow_cold on 1.98 V) and the stack node of the kit's and2
@@ -446,34 +444,91 @@ What is left has these causes:
   step (0.24 V at vss and 0.20 V above vdd at typical), whichever way the comparator decides. The
   devices on the top plates then take the supply plus that step: the comparator's input pair, the
   join and park switches and the sampler switch.
-- When a pin steps from vss to vdd in track, the top plate follows it within a few nanoseconds
-  and lifts node 1's a plate above vrefp through its 155 fF faster than the driver's 1 um pull-up
-  can hold it. The pull-up's n-well is on vrefp, so its drain junction is forward-biased (``x70``
-  on the n ladder and ``x134`` on the p ladder in the extracted array). These devices were first
-  read as the ladder's reset switches (Inner nodes at the start of a frame, below).
 - The series stacks of the comparator's SR latch take 2.09 to 2.39 V, and their stack nodes fall
   0.26 to 0.41 V below ground, in the frames with both pins at vdd, where the inputs are tied.
 - The sampler's well keeps 0.29 to 0.30 V of forward bias (power-up at slow_cold, end of track at
   typical), within the row by a few millivolts.
 
-The first two have these cures. Neither is in the design, and only the second was simulated:
+The top plates pass a rail because they sample the pins themselves and the ladder then moves
+both plates by half a step in opposite directions. Two cures are known, and neither is in the
+design. The ladder and the switching order are fixed by wl_dac and wl_sar, and limiting the pins'
+absolute range would narrow the datasheet. A cure in the core would make the devices on the top
+plates tolerate the supply plus 0.24 V: the join and park switches and the sampler switch as
+``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5`` devices, and the comparator's input pair likewise,
+which costs on-resistance (a thick-oxide switch needs several times the width for the same
+resistance, and injects that much more charge onto the top plates) and the comparator's speed and
+offset, which would have to be designed again. A cure in the switching would hold the first step
+back when the sampled common mode lies within half a step of a rail, which needs a change to
+wl_sar.
 
-- Top plates past a rail. The rail is passed because the top plates sample the pins themselves
-  and the ladder then moves both plates by half a step in opposite directions. The ladder and
-  the switching order are fixed by wl_dac and wl_sar, and limiting the pins' absolute range would
-  narrow the datasheet. A cure in the core would make the devices on the top plates tolerate the
-  supply plus 0.24 V: the join and park switches and the sampler switch as ``nfet_g5v0d10v5`` and
-  ``pfet_g5v0d10v5`` devices, and the comparator's input pair likewise, which costs on-resistance
-  (a thick-oxide switch needs several times the width for the same resistance, and injects that
-  much more charge onto the top plates) and the comparator's speed and offset, which
-  would have to be designed again. A cure in the switching would hold the first step back when
-  the sampled common mode lies within half a step of a rail, which needs a change to wl_sar.
-- Node 1's a plate above vrefp. The pull-up must carry the plate's share of the top plate's slew
-  with less drop. With node 1's two a-driver pull-ups twice as wide (2 um) in a copy of the
-  extracted array, the plate rose at most 0.254 V (n) and 0.260 V (p) above vrefp at fast_hot,
-  against 0.425 V and 0.426 V as drawn (the ``stress`` deck of that corner, saving only the
-  ladder's nodes). A pull-up well on vdda instead of vrefp would leave 0.3 V of margin. Either
-  change belongs to wl_dac and the drawn array, and neither has been run through the other benches.
+Node 1's a plate above vrefp
+   When a pin steps from vss to vdd in track, the top plate follows it within a few nanoseconds
+   and lifts node 1's a plate above vrefp through its 155 fF faster than a 1 um pull-up can hold
+   it. The pull-up's n-well is on vrefp, so its drain junction was forward-biased (``x70`` on the
+   n ladder and ``x134`` on the p ladder in the extracted array). These devices were first read as
+   the ladder's reset switches (Inner nodes at the start of a frame, below).
+
+   Node 1's four drivers are now ``wl_driver_top``, whose pull-up is 4 um, drawn as four 1 um
+   fingers on the footprint of the other drivers. Its pull-down stays at 0.5 um. The b plate,
+   which a pin stepping from vdd to vss pushes down, rests at vrefn (0.3 V) in track, so its
+   pull-down's drain junction starts with 0.3 V more margin than the a plate's pull-up. In the
+   table, before is the tree without the change and after is the tree with it (``stress``,
+   schematic core with the extracted array). The slow_cold figures before are those of the same
+   tree under Inner nodes at the start of a frame, below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Forward bias before
+        - Forward bias after, worst device
+        - Voltage before, after
+      * - typical
+        - 0.317 V, ``x70``
+        - 0.296 V, sampler well
+        - 2.210 V, 2.207 V
+      * - slow_cold
+        - 0.302 V, node 1's a-driver pull-up
+        - 0.285 V, sampler well
+        - 1.963 V, 1.962 V
+      * - fast_hot
+        - 0.426 V, ``x134``
+        - 0.274 V, comparator latch
+        - 2.450 V, 2.446 V
+      * - slow_cold at 1.98 V
+        - 0.426 V, node 1's a-driver pull-up
+        - 0.398 V, comparator latch
+        - 2.410 V, 2.407 V
+
+   No driver of node 1 is among the eight worst junctions at any corner. The ``stress`` deck of
+   fast_hot and of slow_cold on 1.98 V, saving only the plates of nodes 1 and 2, gives the
+   margins below (schematic core with the extracted array, each held 0.1 ns). The highest driver
+   junction left is node 2's a-driver pull-up, which keeps its 1 um.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Plate
+        - fast_hot
+        - slow_cold at 1.98 V
+      * - node 1's a plates above vrefp (p, n)
+        - 0.142 V, 0.137 V
+        - 0.181 V, 0.191 V
+      * - node 1's b plates below vss (p, n)
+        - 0.063 V, 0.054 V
+        - never below vss
+      * - node 2's a plates above vrefp (p, n)
+        - 0.217 V, 0.202 V
+        - 0.215 V, 0.192 V
+
+   A pull-down of 2 um in four fingers was tried first, alike in the a and b drivers. It sped
+   the a plate's fall at the first decision with both pins at vss, and the top plate passed vss
+   by 10 to 15 mV more (the sampler switch's drain junction). ``stress_voltage`` rose to 2.265 V
+   at typical, 2.024 V at slow_cold, 2.503 V at fast_hot and 2.452 V at slow_cold on 1.98 V, each
+   on the comparator's input pair at that decision. At slow_cold that misses the 2.0 V row, which the tree without
+   the change meets, so the pull-down was kept at 0.5 um. The forward bias with that driver was
+   the same as with the one in the design (0.296 V, 0.285 V, 0.274 V), except 0.373 V at slow_cold
+   on 1.98 V, on the comparator latch.
 
 Inner nodes at the start of a frame (attempt)
    The forward bias of 0.30 to 0.43 V was first put down to the ladder's inner nodes falling below

@@ -40,6 +40,10 @@ STRIP3 = 3000      # met3 join between dummies
 STRIP4 = 1500      # met4 join between top plates
 LINK = 600         # met4 from a via3 to a patch
 LINE = 300         # met2 line to a driver or a reset switch
+# Node 1's a and b drivers have a pull-up of four fingers (4 um). A pin stepping up in track drags
+# the top plate and with it the a plate above vrefp through 155 fF, and the 1 um pull-up let its
+# drain junction forward-bias by 0.43 V at fast_hot.
+TOP_PULL_UP_FINGERS = 4
 
 # distances from the centre line, nm: inner capm edge of each row of a half, then the channel
 ROW_INNER = {"bridge": 6250, "shunt": 16750, "ring": 27250}
@@ -105,8 +109,9 @@ class Floorplan:
         self.top = self.layout.create_cell("wl_dac")
         self.unit_cell = self._unit_cell()
         self.driver = draw_driver(self.layout)
+        self.top_driver = draw_driver(self.layout, "wl_dac_driver_top", TOP_PULL_UP_FINGERS)
         self.reset = draw_reset(self.layout)
-        for cell in (self.driver, self.reset):
+        for cell in (self.driver, self.top_driver, self.reset):
             for layer in ("met1_pin", "met1_label", "met2_pin", "met2_label"):
                 cell.shapes(self.layout.layer(*devices.LAYERS[layer])).clear()
         self.units = {}
@@ -316,7 +321,7 @@ class Floorplan:
             trans = db.Trans(x0, half.y(outer))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
-    def shunt_lines(self, half, block, first):
+    def shunt_lines(self, half, block, first, driver=None):
         """The a and b units' bottom plates out to their drivers, each down the gap to its right."""
         _, shunt_outer = self.row_s("shunt")
         s_tab = shunt_outer - 1000
@@ -327,11 +332,11 @@ class Floorplan:
             x = self.gap_x(column)
             self.hbox(half, "met2", edge + 200, s_tab - LINE // 2, x + LINE // 2, s_tab + LINE // 2)
             self.hbox(half, "met2", x - LINE // 2, s_tab, x + LINE // 2, DRIVER_INNER + 150)
-            self.drive(half, x, f"{half.ladder}{name}{block}")
+            self.drive(half, x, f"{half.ladder}{name}{block}", driver or self.driver)
 
-    def drive(self, half, x, name):
+    def drive(self, half, x, name, driver):
         dx = x - nm(devices.DRIVER_OUT_X)
-        self.place_cell(half, self.driver, dx, EDGE)
+        self.place_cell(half, driver, dx, EDGE)
         self.label("met2", name, dx + nm(devices.DRIVER_IN_X), half.y(EDGE - 300), side=300)
         self.drivers += 1
 
@@ -340,7 +345,7 @@ class Floorplan:
         rows = half.rows
         self.join4((1, rows["shunt"]), (2, rows["shunt"]))
         self.label("met4", half.top(), *self.patch_centre(1, rows["shunt"]))
-        self.shunt_lines(half, 1, 1)
+        self.shunt_lines(half, 1, 1, self.top_driver)
 
     def termination(self, half):
         rows = half.rows

@@ -114,6 +114,7 @@ _VSS_Y = (0, _RAIL)
 _VREFN_Y = (900, 900 + _RAIL)
 _VREFP_Y = (4855, 4855 + _RAIL)
 _GATE_X = 2500
+_FINGER_PITCH = SD + GATE_L
 _IN_X, _IN_TOP = 1800, 3060
 _OUT_X, _OUT_BOTTOM = 2720, 3840
 _N_DIFF_Y = (1900, 2400)     # w = 0.5
@@ -138,55 +139,78 @@ DRIVER_OUT_X = um(_OUT_X)
 DRIVER_OUT_Y = (um(_OUT_BOTTOM), DRIVER_HEIGHT)
 
 
-def _transistor(pen, diff_y, source_to, drain_to, implant):
-    """Diffusion, contacts and source and drain li of one transistor across the shared gate.
+def _columns(fingers):
+    """x of the contact columns across the gates, sources and drains alternating from a source."""
+    left = _GATE_X - GATE_L // 2 - SD // 2
+    return [left + k * _FINGER_PITCH for k in range(fingers + 1)]
 
-    source_to and drain_to are the y to which the source's and drain's li run on.
+
+def _transistor(pen, diff_y, fingers, source_to, drain_to, implant):
+    """Diffusion, contacts and source and drain li of one transistor across the driver's gates.
+
+    The sources' li runs on to source_to, and the first drain's to drain_to.
     """
-    left, right = _GATE_X - GATE_L // 2 - SD, _GATE_X + GATE_L // 2 + SD
+    columns = _columns(fingers)
+    left, right = columns[0] - SD // 2, columns[-1] + SD // 2
     bottom, top = diff_y
     pen.box("diff", left, bottom, right, top)
     pen.box(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
-    for x, to in ((left + SD // 2, source_to), (right - SD // 2, drain_to)):
+    for index, x in enumerate(columns):
         first, last = pen.contact_column(x, bottom + 40, top - 40)
+        to = source_to if index % 2 == 0 else drain_to if index == 1 else first
         # li.5: 80 past the contacts at both ends of the column
         pen.box("li", x - CONTACT // 2, min(first - 80, to), x + CONTACT // 2, max(last + 80, to))
 
 
-def draw_driver(layout):
-    """wl_dac_driver: ports in, out (met2 stubs) and vss, vrefn, vrefp (met1 rails)."""
-    if layout.has_cell("wl_dac_driver"):
-        return layout.cell("wl_dac_driver")
-    pen = _Pen(layout, "wl_dac_driver")
-    source_x, drain_x = _GATE_X - GATE_L // 2 - SD // 2, _GATE_X + GATE_L // 2 + SD // 2
+def draw_driver(layout, name="wl_dac_driver", pull_up_fingers=1):
+    """A bottom-plate driver: ports in, out (met2 stubs) and vss, vrefn, vrefp (met1 rails).
+
+    The pull-down is one finger of 0.5 um, and the pull-up has fingers of 1 um each, which share
+    its drains and sources from the left. Only the first finger's gate crosses both diffusions.
+    """
+    if layout.has_cell(name):
+        return layout.cell(name)
+    pen = _Pen(layout, name)
+    gates = [_GATE_X + k * _FINGER_PITCH for k in range(pull_up_fingers)]
+    columns = _columns(pull_up_fingers)
+    if columns[-1] + SD // 2 + IMPLANT > _DW:
+        raise ValueError(f"{name}: {pull_up_fingers} fingers do not fit in the driver's {_DW} nm")
+    source_x, drain_x = columns[0], columns[1]
 
     # rails, substrate tap under vss, n-tap under vrefp
-    for name, (y1, y2) in (("vss", _VSS_Y), ("vrefn", _VREFN_Y), ("vrefp", _VREFP_Y)):
+    for rail, (y1, y2) in (("vss", _VSS_Y), ("vrefn", _VREFN_Y), ("vrefp", _VREFP_Y)):
         pen.box("met1", -_OVER, y1, _DW + _OVER, y2)
-        pen.pin("met1", name, -_OVER, y1, _DW + _OVER, y2)
+        pen.pin("met1", rail, -_OVER, y1, _DW + _OVER, y2)
     pen.tap_strip(300, _DW - 300, _PTAP_Y, "psdm")
     pen.tap_strip(300, _DW - 300, _NTAP_Y, "nsdm")
     pen.box("nwell", -_OVER, _NWELL_BOTTOM, _DW + _OVER, _DH)
 
     # nmos: source down to vrefn, drain up to the pmos drain
     vrefn_y = sum(_VREFN_Y) // 2
-    _transistor(pen, _N_DIFF_Y, vrefn_y - 85, _P_DIFF_Y[1] - 40, "nsdm")
+    _transistor(pen, _N_DIFF_Y, 1, vrefn_y - 85, _P_DIFF_Y[1] - 40, "nsdm")
     pen.stack(source_x, vrefn_y, licon=False, via=False)
-    # pmos: source up into the n-tap's li, which vrefp contacts
-    _transistor(pen, _P_DIFF_Y, _NTAP_Y, _N_DIFF_Y[0] + 40, "psdm")
+    # pmos: sources up into the n-tap's li, which vrefp contacts
+    _transistor(pen, _P_DIFF_Y, pull_up_fingers, _NTAP_Y, _N_DIFF_Y[0] + 40, "psdm")
 
-    # gate: one poly line through both, and a contact pad to its left between them
+    # gates: the first through both, the others from the bar up through the pmos, and a contact
+    # pad on the left between the diffusions
     pen.box("poly", _GATE_X - GATE_L // 2, _N_DIFF_Y[0] - ENDCAP, _GATE_X + GATE_L // 2, _P_DIFF_Y[1] + ENDCAP)
-    pen.box("poly", _IN_X - 165, _GATE_PAD_Y - 165, _GATE_X + GATE_L // 2, _GATE_PAD_Y + 165)
+    for gate in gates[1:]:
+        pen.box("poly", gate - GATE_L // 2, _GATE_PAD_Y - 165, gate + GATE_L // 2, _P_DIFF_Y[1] + ENDCAP)
+    pen.box("poly", _IN_X - 165, _GATE_PAD_Y - 165, gates[-1] + GATE_L // 2, _GATE_PAD_Y + 165)
     pen.square("npc", _IN_X, _GATE_PAD_Y, CONTACT + 200)
     pen.box("li", _IN_X - 165, _GATE_PAD_Y - 85, _IN_X + 165, _GATE_PAD_Y + 85)
     pen.stack(_IN_X, _GATE_PAD_Y)
     pen.box("met2", _IN_X - STUB // 2, 0, _IN_X + STUB // 2, _IN_TOP)
     pen.pin("met2", "in", _IN_X - STUB // 2, 0, _IN_X + STUB // 2, _IN_TOP)
 
-    # output: from the pmos drain's middle contact up through the top edge
+    # output: the pmos drains joined in met1, then up through the top edge from the first
     out_y = sum(_P_DIFF_Y) // 2
-    pen.stack(_OUT_X, out_y, licon=False)
+    drains = columns[1::2]
+    for x in drains:
+        pen.stack(x, out_y, licon=False, via=x == _OUT_X)
+    if len(drains) > 1:
+        pen.box("met1", drains[0] - PAD // 2, out_y - PAD // 2, drains[-1] + PAD // 2, out_y + PAD // 2)
     pen.box("met2", _OUT_X - STUB // 2, _OUT_BOTTOM, _OUT_X + STUB // 2, _DH)
     pen.pin("met2", "out", _OUT_X - STUB // 2, _OUT_BOTTOM, _OUT_X + STUB // 2, _DH)
     assert drain_x == _OUT_X and out_y - PAD // 2 == _OUT_BOTTOM

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from layout import wl_dac
@@ -87,3 +88,27 @@ def test_every_port_is_labelled_on_metal(plan):
 def test_one_driver_per_bottom_plate_and_one_reset_per_inner_node(plan):
     assert plan.drivers == 44
     assert plan.resets == 20
+
+
+def driver_places(plan, name):
+    cell = plan.layout.cell(name)
+    return sorted((instance.trans.disp.x, instance.trans.disp.y)
+                  for instance in plan.top.each_inst() if instance.cell_index == cell.cell_index())
+
+
+def test_node_1_has_the_wide_drivers_in_both_halves(plan):
+    wide = driver_places(plan, "wl_dac_driver_top")
+    assert len(wide) == 4
+    assert len(driver_places(plan, "wl_dac_driver")) == 40
+    p_row = sorted(x for x, y in wide if y > wl_dac.CENTRE)
+    n_row = sorted(x for x, y in wide if y < wl_dac.CENTRE)
+    assert p_row == n_row == [plan.gap_x(column) - wl_dac.nm(wl_dac.devices.DRIVER_OUT_X) for column in (1, 2)]
+
+
+def test_wide_driver_has_four_pull_up_fingers(plan):
+    cell = plan.layout.cell("wl_dac_driver_top")
+    poly = db.Region(cell.shapes(plan.layout.layer(66, 20)))
+    diff = db.Region(cell.shapes(plan.layout.layer(65, 20)))
+    gates = poly & diff
+    widths = [round(gate.bbox().height() * wl_dac.devices.DBU, 3) for gate in gates.each()]
+    assert sorted(widths) == [0.5] + [1.0] * 4

@@ -20,7 +20,8 @@ than from binary matching.
 |---|---|---|
 | wl_sampler | blocks/wl_sampler.spice | bootstrapped NMOS switch, one per side |
 | wl_driver | blocks/wl_driver.spice | bottom-plate inverter between VREFP and VREFN |
-| wl_dac | blocks/wl_dac.spice | both ladders, 44 drivers, inner-node reset switches |
+| wl_driver_top | blocks/wl_driver.spice | the same inverter with a 4 um pull-up, for node 1's plates |
+| wl_dac | blocks/wl_dac.spice | both ladders, 44 drivers (node 1's four are wl_driver_top), inner-node reset switches |
 | wl_comparator | blocks/wl_comparator.spice | resistor-loaded preamplifier with output offset storage, double-tail latch, SR latch |
 | wl_adc | blocks/wl_adc.spice | the core: samplers, DAC, join switches, comparator, interface buffers, decoupling |
 | wl_sar | rtl/wl_sar.sv | 16-cycle frame, decision register, weighted sum with rounding and saturation |
@@ -51,10 +52,12 @@ metal3 plate, which is the node, and reach the shunt tops through a via in the g
 unit. Node 1's a and b units sit in columns 1 and 2 with dummies below them, and node 11's two
 termination units follow the last block, with the 4 um trim in the inner row under the first. The
 drivers of each half stand in a row outside it (p above, n below), each on the gap right of its
-shunt unit, and the reset switch of each node sits in the same channel, its drain taken down the
-gap after the block's first column to the bridge plate. rst, vcm and vss run as metal3 buses in
-both channels, and metal4 straps at the left end join the halves' rst, vcm, vrefp and vrefn. The
-array holds 148 units, 172 dummies (the ring, the centre row and one slot in each block) and the
+shunt unit. Node 1's four drivers have a pull-up of four 1 um fingers on the same footprint,
+because a pin that steps up in track drags the top plate, and with it node 1's a plate above
+vrefp through its 155 fF. The reset switch of each node sits in the same channel, its drain
+taken down the gap after the block's first column to the bridge plate. rst, vcm and vss run as
+metal3 buses in both channels, and metal4 straps at the left end join the halves' rst, vcm, vrefp
+and vrefn. The array holds 148 units, 172 dummies (the ring, the centre row and one slot in each block) and the
 two trims, and measures 493 by 100 um.
 
 | Port | Layer | Function |
