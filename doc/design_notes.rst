@@ -269,6 +269,78 @@ Results with output offset storage
    now sees floating latch inputs, and stays within the 0.15 fC row. The converter at slow_cold
    and fast_hot, and its range in mismatch at those corners, were not run after the change.
 
+SR latch stack nodes below ground
+   The SR latch was a nand pair, with the set input (sb_p, sb_n) on the upper nmos of each stack and
+   the other output on the lower one. When an output rose, its set input turned the upper device
+   off first, and the other output then fell on the lower device's gate while the stack node
+   floated at ground. Every flip pushed that node below ground, by 0.04 to 0.12 V in ordinary
+   decisions and by 0.23 to 0.27 V at typical in the first decision of the frames with both pins
+   at one rail, where the preamplifier's inputs are tied. There lat_p and lat_n rose together to
+   about 0.85 V, the output inverters' threshold, and stayed there for about 0.3 ns before one side
+   won. Both set inputs fell part way, and the losing output fell late, after the upper device had
+   turned off. The upper device of the risen output then took the supply plus the undershoot. With
+   the time step held to 5 ps the node still fell to -0.21 V, so the bench's 0.1 ns step is not the
+   cause. Swapping the two gates of each stack moved the fault to repeated decisions, in which the
+   set input falls at the rail while the low output holds the upper device off (0.08 to 0.29 V
+   below ground at typical, a copy of the ``stress`` deck run over its first two frames).
+
+   The latch now has no series devices. Each output is set by a pmos on its own set input, reset by
+   an nmos that an inverter drives from the other side's set input (win_p, win_n), held high by a
+   pmos on the other output as in the nand pair, and held low by a weak nmos (0.42 by 0.5 um) on
+   the other output, which the set pmos overcomes. Every device runs from an output to a rail.
+   The decision is 20 ps slower at slow_cold, 125 C.
+
+   The held state does not reach the next decision through the new latch either. In a deck of one
+   comparator outside the project (typical), a decision at +-50 mV moves the threshold of the next
+   one by +-130 uV, and the two latches agree within 0.5 uV. That shift comes from the front end.
+
+   .. list-table:: Schematic, before is commit adf62fd
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Figure (bench, corner)
+        - Before
+        - After
+      * - SR latch, largest voltage and forward bias (``stress``, typical)
+        - 2.067 V, 0.267 V (xmsn3, both pins at vss)
+        - under 1.998 V and 0.245 V, off the bench's list
+      * - the same, slow_cold
+        - 1.854 V (xmsn1, both pins at vdd)
+        - under 1.818 V and 0.247 V, off the list
+      * - the same, fast_hot
+        - 2.253 V, 0.274 V (xmsn1 and xmsn3, first decision after a rail)
+        - 2.001 V, 0.009 V
+      * - the same, slow_cold at 1.98 V (``stress`` of benches/review.toml)
+        - 2.342 V, 0.362 V (xmsn3, both pins at vdd, the same deck with the nand pair)
+        - 2.006 V, 0.010 V
+      * - ``stress_voltage``, ``stress_forward`` (typical / slow_cold / fast_hot)
+        - 2.210, 0.317 / 1.963, 0.302 / 2.450, 0.426 V
+        - 2.210, 0.317 / 1.962, 0.302 / 2.450, 0.426 V
+      * - comparator_delay at -40 / 125 C (``comparator``, slow_cold)
+        - 0.610 / 0.781 ns
+        - 0.640 / 0.801 ns
+      * - the same, typical / fast_hot at 125 C
+        - 0.604 / 0.492 ns
+        - 0.619 / 0.504 ns
+      * - comparator_noise (``comparator_noise``, fast_hot)
+        - 0.237 mV
+        - 0.237 mV
+      * - stored level moved (``comparator_hold``, typical / slow_cold / fast_hot)
+        - 0.031 / 0.144 / 0.042 mV
+        - 0.031 / 0.144 / 0.007 mV
+
+   The bench lists only the eight worst devices, so the latch's figures at fast_hot and at 1.98 V
+   come from the bench's own deck run again with its waveforms kept.
+
+   The latch's remaining 2.001 V at fast_hot is the 1.98 V supply plus the kick of the reset
+   edges. When clk falls, the rising set input lifts the high output by about 40 mV through the
+   set pmos, and the falling reset drive pulls the low output about 36 mV below ground through the
+   reset nmos, which only the weak nmos restores. A reset inverter of 0.5 um length, which slows
+   that fall, gave 2.006 V and a decision 15 ps slower, and is not used. The rows' figures do not
+   change, because the top plates past a rail and the ladder's inner nodes set them. The same
+   kept waveforms show the latch's first-stage nodes fa and fb 0.11 V above the supply as clk
+   rises at fast_hot, so xmr1 and xmr2 take 2.09 V there, behind the devices on the top plates.
+
 Sampler
 -------
 
@@ -448,8 +520,10 @@ What is left has these causes:
   join and park switches and the sampler switch.
 - The ladder lines return to their first state in the same clock edge that closes ladder_rst, so
   the floating inner nodes fall 0.3 to 0.43 V below ground before the reset switches close.
-- The series stacks of the comparator's SR latch take 2.09 to 2.39 V, and their stack nodes fall
-  0.26 to 0.41 V below ground, in the frames with both pins at vdd, where the inputs are tied.
+- The comparator's SR latch took up to 2.39 V across its series stacks, whose nodes fell below
+  ground after a flip. It now has no series devices (Comparator, SR latch stack nodes below
+  ground) and takes 2.001 V at fast_hot and 2.006 V at slow_cold on 1.98 V, the supply plus the
+  kick of its reset edges.
 - The sampler's well keeps 0.29 to 0.30 V of forward bias (power-up at slow_cold, end of track at
   typical), within the row by a few millivolts.
 

@@ -42,6 +42,8 @@ SOURCES = [
     ("latch outputs", "wl_comparator", "xmsp2", True),
     ("latch outputs", "wl_comparator", "xmsn1", True),
     ("latch outputs", "wl_comparator", "xmsn2", True),
+    ("latch outputs", "wl_comparator", "xmwn1", True),
+    ("latch outputs", "wl_comparator", "xmwp1", True),
     ("zeroing switches", "wl_comparator", "xmz1", True),
     ("shared devices", "wl_comparator", "xmt", False),
     ("shared devices", "wl_comparator", "xmft", False),
