@@ -1,14 +1,18 @@
 .subckt wl_comparator inp inn clk zero outp outn vdda vss
 
 * preamplifier bias
-* Two load resistors in series at a quarter of the tail current drop what a load drops at half of it,
-* so vbias follows the preamplifier's output level over corners, supply and temperature.
-xrb1 vdda vmid vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
-xrb2 vmid vbias vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1
-xrb3 vbias nbias vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 225 um in all, about 5 uA into the mirror
-xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ holds vbias while the zeroing switches close
+xrb vdda nbias vss sky130_fd_pr__res_high_po w=0.35 l=225 $ about 5 uA into the mirror, tracks the load resistors
 xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, wide for a low tail saturation voltage
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA tail
+
+* latch input bias
+* vbias has a branch of its own, so the charge that the zeroing switches draw from it never reaches
+* the tail. Tapped from the mirror's feed, it moved the tail current, the coupling capacitors saw that
+* through the preamplifier's gain, and the first park at slow_cold took some 70 ns to settle.
+xrv vdda vbias vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1, one load at half the tail gives the output level
+xmv1 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmb, two units for half the tail and 96 kohm behind vbias
+xmv2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmv1
+xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ holds vbias while the zeroing switches close
 
 * preamplifier
 * The input capacitance (about 50 fF a side with the gain's Miller share) joins the top plate only
