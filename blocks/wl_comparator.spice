@@ -8,7 +8,7 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * latch input bias
 * vbias has a branch of its own, so the charge that the zeroing switches draw from it never reaches
 * the tail. Tapped from the mirror's feed, it moved the tail current, the coupling capacitors saw that
-* through the preamplifier's gain, and the first park at slow_cold took some 70 ns to settle.
+* through the preamplifier's gain, and at slow_cold the sampled charge missed its row.
 xrv vdda vbias vss sky130_fd_pr__res_high_po w=0.35 l=95 $ same as xrl1, one load at half the tail gives the output level
 xmv1 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmb, two units for half the tail and 96 kohm behind vbias
 xmv2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmv1

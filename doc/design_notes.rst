@@ -341,6 +341,51 @@ SR latch stack nodes below ground
    kept waveforms show the latch's first-stage nodes fa and fb 0.11 V above the supply as clk
    rises at fast_hot, so xmr1 and xmr2 take 2.09 V there, behind the devices on the top plates.
 
+Bias of the latch inputs and the sampled charge at slow_cold
+   With the output offset storage in place, row ``join_charge`` read 0.1755 fC at slow_cold and
+   0.156 fC at slow_cold on 1.98 V (limit 0.15 fC; the clean-clone CI of commit df28cb3), against
+   0.112 fC at typical. Commit 549cf3b, which brought the storage in, gave 0.189 fC at slow_cold,
+   and the tree before it 0.124 fC. The park nmos at 0.84, 1.26 and 1.68 um gave 0.181, 0.177 and
+   0.1755 fC, so the parked inputs were not the cause.
+
+   vbias, to which the zeroing switches tie the latch inputs, was tapped from the feed of the tail
+   mirror through three resistors in series. The charge that the zeroing switches draw from it at
+   each park moved the mirror's gate and so the tail current, and the coupling capacitors stored
+   that through the preamplifier's gain. vbias now has a branch of its own: one load resistor
+   (95 um, as xrl1) into two mirror units, half the tail current, so it sits at the preamplifier's
+   output level and the mirror's feed is a plain 225 um resistor into its unit. The branch costs
+   10 uA.
+
+   .. list-table:: Schematic core with the extracted array; before is commit bcaaa76 with the SR latch above, except where named
+      :header-rows: 1
+      :widths: 50 25 25
+
+      * - Figure (bench, corner)
+        - Before
+        - After
+      * - ``join_charge``, slow_cold / slow_cold at 1.98 V
+        - 0.1755 / 0.156 fC (CI of df28cb3)
+        - 0.1258 / 0.1228 fC
+      * - ``join_charge``, typical / fast_hot / fast_hot at 1.62 V
+        - about 0.12 / 0.066 / 0.047 fC (CI of df28cb3)
+        - 0.1127 / 0.0522 / 0.0342 fC
+      * - comparator_delay, slow_cold at 125 C (``comparator``)
+        - 0.801 ns
+        - 0.851 ns
+      * - comparator_noise, fast_hot (``comparator_noise``)
+        - 0.237 mV
+        - 0.237 mV
+      * - ``converter``, typical: code_error, model_error, power
+        - 0.514 LSB, 0 LSB, 54.5 uW
+        - 0.514 LSB, 0 LSB, 73.4 uW
+      * - ``ladder_range``, three mismatch samples, fast_hot / slow_cold
+        - 1.1406 to 1.1541 V over the three corners (CI of df28cb3)
+        - 1.1417 to 1.1422 V / 1.1541 to 1.1542 V
+
+   The power rises by the branch's 10 uA (18 uW) and stays a quarter of the
+   300 uW row. A branch of half that current with a resistor twice as long would give the same
+   level at half the cost but 190 kohm behind vbias; it was not run.
+
 Sampler
 -------
 
