@@ -991,6 +991,20 @@ Error budget that did not add up
    weights, which can be negative. The row ``model_budget`` holds the budget's power within 1% of
    the whole record's.
 
+   The row then read 1.30% at typical and 1.24% at slow_cold (``model_sndr`` on commit 908f258)
+   and 1.19%, 1.15% and 0.37% at typical, slow_cold and fast_hot after the comparator's changes
+   (the clean-clone CI of commit 0ec125f). Its figure is a difference of two noise powers on
+   8192 conversions, and both are single draws. The model's records of that CI run at typical,
+   run again with eight pairs of noise seeds (a script outside the project), gave +0.03 to
+   +1.35% (mean +0.85%), so the row judged the seeds as much as the budget. The noise-off
+   record's quantization error is itself one draw of 8192 points: a uniform error has a mean
+   square that scatters by about 0.8% over that many, and the cross term of quantization and
+   noise adds about 0.7%. The same parameters on 65536 conversions (29491 cycles, the same
+   frequency and level) gave +0.11 to +0.65% over four seed pairs. The budget is now judged on
+   two records of that length, the noise-off record and the whole record, with the model's fixed
+   seeds; the SNDR and the single-source records stay at 8192 conversions. Each long record
+   takes about a minute.
+
 Missing codes hidden by noise
    With 1.5 LSB added to the first weight, code 513 never appears on a noise-off ramp, but noise
    lands five conversions of the 81920-point ramp in it, so the noise-on count read none and only

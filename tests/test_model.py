@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wacon import model, ngspice
-from wacon.model_sndr import COUNT, CYCLES, budget_error, noise_power
+from wacon.model_sndr import BUDGET_COUNT, BUDGET_CYCLES, COUNT, CYCLES, budget_error, noise_power
 
 R_ON = 170.0
 CAPACITANCE = 713e-15
@@ -64,6 +64,31 @@ def test_noise_power_of_a_known_spur():
     for amplitude in (3.0, 1.5):
         spur = amplitude * np.sin(2 * np.pi * 1001 * time / COUNT + 0.3)
         assert noise_power(512 + signal + spur) == pytest.approx(amplitude ** 2 / 2, rel=1e-6)
+
+
+def test_noise_power_of_a_known_spur_on_the_budget_record():
+    time = np.arange(BUDGET_COUNT)
+    signal = 400 * np.sin(2 * np.pi * BUDGET_CYCLES * time / BUDGET_COUNT)
+    for amplitude in (3.0, 1.5):
+        spur = amplitude * np.sin(2 * np.pi * 8001 * time / BUDGET_COUNT + 0.3)
+        assert noise_power(512 + signal + spur, BUDGET_CYCLES) == pytest.approx(amplitude ** 2 / 2, rel=1e-6)
+
+
+def test_budget_record_has_the_sine_record_frequency():
+    assert BUDGET_CYCLES / BUDGET_COUNT == pytest.approx(CYCLES / COUNT, abs=1 / COUNT)
+
+
+def test_noise_power_takes_the_signal_bin_that_it_is_given():
+    time = np.arange(COUNT)
+    codes = 512 + 400 * np.sin(2 * np.pi * CYCLES * time / COUNT)
+    assert noise_power(codes) == pytest.approx(0.0, abs=1e-9)
+    assert noise_power(codes, 3689) == pytest.approx(400 ** 2 / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("count, cycles", [(COUNT - 1, CYCLES), (COUNT, 3686)])
+def test_noise_power_fails_on_an_incoherent_record(count, cycles):
+    with pytest.raises(ValueError, match="coherent"):
+        noise_power(np.zeros(count), cycles)
 
 
 @pytest.mark.parametrize("budget, whole", [(1.01, 1.0), (0.99, 1.0)])

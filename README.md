@@ -105,7 +105,7 @@ beside them.
 
 | Bench | Record | Prints |
 |---|---|---|
-| model_sndr | 8192 conversions of a sine in bin 3687 at -1 dBFS, calibrated, every noise source on | sndr_db, the raw and noise-off SNDR, and the error budget: the noise-off record with the fitted weights plus kT/C and comparator noise at the rms that the model injects, against the whole record (budget_error_pct) |
+| model_sndr | 8192 conversions of a sine in bin 3687 at -1 dBFS, calibrated, every noise source on | sndr_db, the raw and noise-off SNDR, and the error budget: the noise-off record with the fitted weights plus kT/C and comparator noise at the rms that the model injects, against the whole record (budget_error_pct), both records 65536 conversions long at the same frequency |
 | model_linearity | 81920 conversions of a ramp over +-1.3 V (66 a code), calibrated, with every noise source on and again with all of them off | dnl_lsb, inl_lsb, missing codes (each a DNL of -1) with noise on and off, the raw and noise-off figures |
 | converter | the eight DC inputs on transistors, and in the model with its noise off and the same pins | model_error_lsb beside the code errors, and model_sum_error_lsb, the largest difference of the unrounded weighted sums |
 
