@@ -86,8 +86,10 @@ Operating conditions
 Full scale is +-1.08 V differential, each input pin at vcm +-0.54 V, and inputs beyond it saturate
 the code. The absolute range of each input pin is vss to vdda. When both pins sit within about
 0.25 V of the same rail, the first decision moves one top plate past that rail by half the first
-ladder step, and the devices on the top plates then take up to 2.34 V on a 1.98 V supply, more than the
-2.0 V that the project holds them to (design notes, Device stress).
+ladder step, and the devices on the top plates then take up to 2.44 V at fast_hot on a 1.98 V
+supply and 2.20 V at typical, more than the 2.0 V that the project holds them to (bench
+``stress``, schematic core with the extracted array; design notes, Device stress). No junction
+of the core is forward-biased by more than 0.30 V in the same bench.
 
 Conversion
 ----------
@@ -102,12 +104,12 @@ Calibration
 -----------
 
 The weights are fitted in a foreground calibration. They move with process, supply and temperature
-(the first weight is 509.0 LSB at slow_cold and 504.0 LSB at fast_hot in the runs below), so every
-row is judged with weights fitted at its own corner. A ramp over full scale (4096 conversions from
--1.08 V to +1.08 V) is converted, and the raw decisions are fitted by least squares to the ideal
-code of each input for the twelve weights and the offset (``wacon/estimator.py``). Records whose decisions are all ones or all zeros
-are beyond the ladder's range and are dropped. The fitted values are written to the weights and
-offset pins in Q10.4.
+(the first weight is 514.5 LSB at slow_cold, 513.1 LSB at typical and 510.9 LSB at fast_hot in the
+runs below), so every row is judged with weights fitted at its own corner. A ramp over full scale
+(4096 conversions from -1.08 V to +1.08 V) is converted, and the raw decisions are fitted by least
+squares to the ideal code of each input for the twelve weights and the offset
+(``wacon/estimator.py``). Records whose decisions are all ones or all zeros are beyond the ladder's
+range and are dropped. The fitted values are written to the weights and offset pins in Q10.4.
 
 In the sign-off runs the ramp is converted by the real-number model (``model/wl_adc_model.sv``),
 whose parameters are measured in the same run, at the same corner and mismatch draw: the step of
@@ -120,9 +122,10 @@ with those fitted weights.
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit 457e383 (``make test``, which
-runs ``signoff run signoff/wl_dac.toml`` and ``signoff run signoff/wacon_ladder.toml`` with 8
-jobs). The DAC array is simulated from its extracted layout (capacitance only) in every bench that
+Every figure below comes from ``.ci/run`` on a clean clone of commit e9193cb (``make test``,
+which runs ``signoff run signoff/wl_dac.toml`` and ``signoff run signoff/wacon_ladder.toml``,
+here with 6 jobs). The later commits change only the documents, the plots and the reasons in
+signoff/pending. The DAC array is simulated from its extracted layout (capacitance only) in every bench that
 contains it, and the samplers, the comparator and the rest of the core are schematics with
 estimated wire loads. Model figures come from the real-number model with its parameters measured
 on that extracted array and schematic core in the same run. The corners are typical (tt, 1.8 V,
@@ -143,71 +146,96 @@ on that extracted array and schematic core in the same run. The corners are typi
      - transistors, extracted array
    * - The same at every corner
      - 3 LSB
-     - 0.857 LSB, slow_cold and fast_hot
+     - 0.514 LSB, every corner
      - transistors, extracted array
    * - The same in three mismatch samples
      - 1.5 LSB
-     - 0.514 LSB, every sample
+     - 0.514 LSB, samples 1 and 3 (0.486 in sample 2)
      - transistors, extracted array
    * - Raw code error with nominal radix-1.8 weights (printed beside, no limit)
      -
-     - 40.1 LSB, sample 2
+     - 40.1 LSB, slow_cold
      - transistors, extracted array
    * - Model against transistors, noise off, same weights, same inputs
      - 1 LSB
-     - 1 LSB, every corner and sample 2 (0 in samples 1 and 3)
+     - 0 LSB, every corner and sample
+     - model and transistors
+   * - The same, largest difference of the unrounded weighted sums (printed beside, no limit)
+     -
+     - 0.375 LSB, sample 3 (0 at every corner and in samples 1 and 2)
      - model and transistors
    * - DNL, calibrated, five mismatch samples
      - 0.6 LSB
-     - 0.488 LSB, sample 5 (no missing code)
+     - 0.488 LSB, sample 3
      - model, extracted array
    * - INL, calibrated, five mismatch samples
      - 1 LSB
-     - 0.430 LSB, sample 5
+     - 0.475 LSB, sample 4
+     - model, extracted array
+   * - Missing codes on a noise-off ramp, five mismatch samples
+     - none
+     - none (none with noise on either)
      - model, extracted array
    * - DNL and INL with nominal radix-1.8 weights (no limit)
      -
-     - 1.47 and 24.8 LSB
+     - 1.60 and 21.4 LSB
      - model, extracted array
    * - SNDR at -1 dBFS, 450.07 kHz, calibrated, every corner
      - 56 dB (59 dB stretch)
-     - 59.66 dB, fast_hot (59.94 typical, 60.12 slow_cold)
+     - 59.57 dB, fast_hot (59.89 typical, 59.94 slow_cold)
      - model, extracted array
    * - SNDR with nominal radix-1.8 weights (no limit)
      -
-     - 30.2 dB, fast_hot
+     - 31.8 dB, fast_hot
+     - model, extracted array
+   * - Error budget against the whole record's noise power
+     - 1%
+     - 0.77%, fast_hot (0.64 typical, 0.30 slow_cold)
      - model, extracted array
    * - Comparator decision at 2.3 mV overdrive, -40 and 125 C
      - 8 ns
-     - 0.854 ns, slow_cold at 125 C
+     - 0.851 ns, slow_cold at 125 C
      - schematic
    * - Comparator input noise at 125 C, an estimate from .noise on the preamplifier
      - 0.5 mV rms
-     - 0.245 mV, fast_hot
+     - 0.237 mV, fast_hot
      - schematic
    * - Sampler SFDR near Nyquist, typical (stretch)
      - 70 dB
-     - 108.8 dB
+     - 106.7 dB
      - schematic
    * - Analog power with reference charge, typical
      - 300 uW
-     - 54.4 uW (40.7 slow_cold, 76.0 fast_hot)
+     - 73.4 uW (53.5 slow_cold, 103.4 fast_hot)
      - transistors, extracted array
    * - DAC range, comparator offset included, every corner
      - 1.112 V
-     - 1.1130 V, fast_hot
+     - 1.1421 V, fast_hot (1.1492 typical, 1.1543 slow_cold)
      - transistors, extracted array
-   * - DAC range in three mismatch samples
+   * - DAC range in three mismatch samples at each of the three corners
      - 1.112 V
-     - 1.1126 V, sample 2 (11.6 mV of offset)
-     - transistors, extracted array
+     - 1.1417 V, fast_hot sample 3
+     - core with the extracted array, characterisation alone
+   * - DAC range at fast_hot with the patch-to-plate coupling taken out of the extraction
+     - 1.112 V
+     - 1.1397 V
+     - core with the extracted array, characterisation alone
    * - Ladder common mode, step match, radix
      - 1 mV, 1%, 1.85 to 1.92
-     - 0.858 mV, 0.174%, 1.8732 to 1.9128
+     - 0.351 mV, 0.011%, 1.8636 to 1.8946
      - extracted array
    * - Sampled charge against its line, a side, three corners and two supply crossings
      - 0.15 fC
      - 0.126 fC, slow_cold
+     - transistors, extracted array
+   * - Largest forward bias of any junction of the core, pins at both rails and full scale,
+       every corner (own row)
+     - 0.3 V
+     - 0.296 V, typical
+     - transistors, extracted array
+   * - Largest voltage across two terminals of any device of the core, the same bench (own row)
+     - 2.0 V
+     - not met: 2.442 V, fast_hot (2.204 typical, 1.961 slow_cold)
      - transistors, extracted array
    * - Logic bench around the model: failed checks
      - 0
@@ -226,66 +254,88 @@ on that extracted array and schematic core in the same run. The corners are typi
      - 0.120 ns (hold, fast)
      - routed layout
 
-The DAC range rows are met with little margin (1.0 mV at fast_hot and 0.6 mV in sample 2). A part
-whose comparator offset lies three sigma out (about 20 mV) would have about 1.093 V of range at
-fast_hot, short of 1.112 V; the design review keeps that case open. Inputs beyond the range give
-all-ones or all-zeros decisions and saturate.
+The DAC range rows are met with 30.1 mV of margin at fast_hot (29.7 mV in the worst mismatch sample,
+27.7 mV with the patch coupling taken out). Over 30 fixed seeds at fast_hot on the extracted array
+(``make range-spread``, commit e9193cb) the range runs from 1.1409 to 1.1422 V, mean 1.1417 V and
+sigma 0.30 mV, so the mean less three sigma is 1.1408 V, 28.8 mV above the limit; the offsets of
+those seeds have a sigma of 0.47 mV. Inputs beyond the range give all-ones or all-zeros decisions
+and saturate.
 
 Error budget
 ------------
 
-The budget comes from the bench ``model_sndr`` in the same run. Each source is measured on its own
-on the 8192-point record at -1 dBFS (0.681 V rms). Quantization is the noise-off record decoded
-with the weights from the measured steps, the residual weight error is the rms difference between
-the fitted and the step weights over the same decisions, and kT/C and comparator noise are the
-extra noise of a record with that source alone on, against the noise-off record. The last column
-gives the model's own value of each noise source, from its equation.
+The budget comes from the bench ``model_sndr`` in the same run. The SNDR is read on 8192
+conversions of the sine at -1 dBFS (0.681 V rms). The budget itself is judged on two records of
+65536 conversions at the same frequency and level, one with every noise source off and one with
+every source on (the whole record): the noise-off record, decoded with the fitted weights, holds
+quantization and the weight residue; kT/C and comparator noise are added at the rms that the model
+injects, from its equations; and the sum is held to the whole record's noise power within 1%
+(row ``model_budget``). The weight residue is stated as the difference between the noise-off record
+and the same decisions decoded with the weights from the measured steps, and is negative where the
+fit trims the smallest weights. The noise that one source adds alone to an 8192-point record is
+printed beside its equation as a check of the model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 20 20 20
 
-   * - Source, mV rms (SNDR alone, dB)
+   * - mV rms unless stated
      - typical
      - slow_cold
      - fast_hot
-     - equation at fast_hot
-   * - Quantization (last step and rounding)
-     - 0.657 (60.3)
-     - 0.658 (60.3)
-     - 0.652 (60.4)
-     -
-   * - Residual weight error
-     - 0.074 (79.2)
-     - 0.072 (79.5)
-     - 0.069 (79.8)
-     -
-   * - kT/C
-     - 0.103 (76.4)
-     - 0.096 (77.0)
-     - 0.118 (75.2)
-     - 0.132 (629 fF sampled, 125 C)
-   * - Comparator noise
-     - 0.194 (70.9)
-     - 0.137 (73.9)
-     - 0.258 (68.4)
-     - 0.269 (0.245 mV at the preamplifier, gain 0.912)
-   * - SNDR, every source on
-     - 59.94 dB
-     - 60.12 dB
-     - 59.66 dB
-     -
-   * - SNDR, noise off, fitted weights
-     - 60.43 dB
-     - 60.39 dB
-     - 60.43 dB
-     -
+   * - Noise-off record, fitted weights (65536 conversions)
+     - 0.657
+     - 0.660
+     - 0.656
+   * - Of it, the same decisions with the step weights
+     - 0.663
+     - 0.665
+     - 0.658
+   * - Weight residue, difference of the two above in mV squared
+     - -0.0086
+     - -0.0059
+     - -0.0029
+   * - kT/C, equation (sampled capacitance, temperature)
+     - 0.108 (710 fF, 25 C)
+     - 0.090 (802 fF, -40 C)
+     - 0.132 (627 fF, 125 C)
+   * - Comparator noise, equation (preamplifier noise over the input gain)
+     - 0.191
+     - 0.171
+     - 0.260
+   * - Budget: the root of the sum of the squares of the noise-off record, kT/C and comparator
+       noise
+     - 0.692
+     - 0.688
+     - 0.718
+   * - Whole record (65536 conversions)
+     - 0.690
+     - 0.687
+     - 0.715
+   * - Budget against the whole record, in power
+     - 0.64%
+     - 0.30%
+     - 0.77%
+   * - kT/C alone on an 8192-point record, difference from its noise-off record
+     - 0.118
+     - 0.083
+     - 0.131
+   * - Comparator noise alone, the same
+     - 0.179
+     - 0.152
+     - 0.266
+   * - SNDR, 8192 conversions, every source on / noise off
+     - 59.89 / 60.30 dB
+     - 59.94 / 60.24 dB
+     - 59.57 / 60.34 dB
 
-Quantization dominates. The last DAC step (about 0.37 LSB of weight) and the rounding to 10 bits
-quantize twice, so the noise-off record reaches about 60.4 dB rather than the 61.0 dB of an ideal
-10-bit quantizer at -1 dBFS. kT/C and comparator noise are measured as differences of two
-records, and their distance from the equation's value (up to 0.014 mV) shows the scatter of that
-method.
+Quantization dominates. The last DAC step (about 0.39 LSB of weight) and the rounding to 10 bits
+quantize twice, so the noise-off record reaches about 60.3 dB rather than the 61.0 dB of an ideal
+10-bit quantizer at -1 dBFS. On 8192 conversions the budget's error moved from +0.03% to +1.35%
+with the noise seeds at typical, because the noise-off record's quantization error is itself one
+draw of that many points; on 65536 it moved from +0.11% to +0.65% over four seed pairs (design
+notes, Error budget that did not add up). The whole record holds slightly less than the budget at
+every corner, by 0.3% to 0.8% of its power.
 
 Power
 -----
@@ -298,24 +348,27 @@ Power
      - Power
      - Source
    * - Analog core and reference charge, typical (``converter``)
-     - 54.4 uW
+     - 73.4 uW
      - transistors, extracted array
    * - Interface buffers between logic and core, typical (``converter``, logic_buffer_uw)
-     - 1.9 uW
+     - 2.1 uW
      - transistors
    * - Control logic at 16 MHz, typical (tt_025C_1v80)
      - 138.2 uW
      - routed netlist
    * - Total, typical
-     - 194.5 uW
+     - 213.7 uW
      -
 
-The logic's figure comes from ``make logic-power`` on commit 457e383. It is OpenSTA's report_power
-on the routed layout of ``make logic-flow`` (with its SPEF), with switching activity from the logic
-bench run on the routed netlist in Icarus with the kit's cell models (4987 pins from the VCD, 3
-estimated). The activity covers the bench's last pin set, 34 conversions at 1 MS/s. The total splits
-into 94.8 uW internal, 43.4 uW switching and 0.007 uW leakage, or 57.9 uW in the clock tree,
-48.8 uW in the registers and 31.5 uW in the combinational logic.
+The analog and buffer figures come from the ``converter`` bench of the run named under Performance.
+The comparator draws about 37 uA of it (bench ``comparator``, typical, at -40 and 125 C), 10 uA of
+which biases the latch inputs (design notes, Bias of the latch inputs). The logic is unchanged since
+commit 457e383, and its figure comes from ``make logic-power`` on that commit. It is OpenSTA's
+report_power on the routed layout of ``make logic-flow`` (with its SPEF), with switching activity
+from the logic bench run on the routed netlist in Icarus with the kit's cell models (4987 pins from
+the VCD, 3 estimated). The activity covers the bench's last pin set, 34 conversions at 1 MS/s. The
+total splits into 94.8 uW internal, 43.4 uW switching and 0.007 uW leakage, or 57.9 uW in the clock
+tree, 48.8 uW in the registers and 31.5 uW in the combinational logic.
 
 Logic timing
 ------------
@@ -347,8 +400,8 @@ Curves
 
 The plots are made by ``make datasheet-plots`` (``wacon/plots.py``) from the records of one run of
 ``model_linearity`` and ``model_sndr`` at the typical corner without mismatch, on the extracted
-array, with the model and benches of commit 457e383. That run gave a DNL of 0.43 LSB, an INL of
-0.41 LSB and an SNDR of 59.94 dB.
+array, with the model and benches of commit e9193cb. That run gave a DNL of 0.40 LSB, an INL of
+0.35 LSB and an SNDR of 59.89 dB.
 
 .. image:: transfer_error.png
 

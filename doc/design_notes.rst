@@ -515,7 +515,7 @@ microsecond. At 0.05 ns the figures moved by less than 15 mV, except those of th
 nodes, which moved by up to 0.12 V between runs. Rows ``stress_voltage`` (2.0 V) and
 ``stress_forward`` (0.3 V) are the project's own, and ``stress_voltage`` stands in signoff/pending.
 
-.. list-table:: Schematic core with the extracted array, bench ``stress``
+.. list-table:: Schematic core with the extracted array, bench ``stress`` (clean-clone CI of commit 0ec125f; slow_cold at 1.98 V from ``make crossings`` on commit e9193cb, the same circuits)
    :header-rows: 1
    :widths: 22 18 60
 
@@ -523,21 +523,21 @@ nodes, which moved by up to 0.12 V between runs. Rows ``stress_voltage`` (2.0 V)
      - Voltage, forward bias
      - Worst devices
    * - typical
-     - 2.207 V, 0.296 V
-     - comparator input pair 2.21 V and latch 2.07 V, park and join switches 2.05 V; sampler well
-       0.30 V at the end of track, comparator latch 0.27 V
+     - 2.204 V, 0.296 V
+     - comparator input pair 2.20 V, park and join switches 2.05 V, sampler switch 2.01 V;
+       sampler well 0.296 V at the end of track, join and park switches 0.245 V
    * - slow_cold
-     - 1.962 V, 0.285 V
+     - 1.961 V, 0.285 V
      - comparator input pair 1.96 V, node 2's reset switch 1.89 V; sampler well 0.285 V at
-       power-up, join switch 0.25 V
+       power-up, join switch 0.246 V
    * - fast_hot
-     - 2.446 V, 0.274 V
-     - comparator input pair 2.45 V and latch 2.25 V, join and park switches 2.22 V; comparator
-       latch 0.27 V, sampler switch and join switch 0.235 V, node 2's a-driver pull-up 0.22 V
+     - 2.442 V, 0.235 V
+     - comparator input pair 2.44 V (gate-drain) and 2.29 V (drain-source), zeroing switches
+       2.22 V, join and park switches 2.22 V; sampler switch, join and park switches 0.235 V
    * - slow_cold at 1.98 V
-     - 2.407 V, 0.398 V
-     - comparator input pair 2.41 V and latch 2.38 V, join and park switches 2.23 V; comparator
-       latch 0.40 V, sampler well 0.29 V at power-up
+     - 2.404 V, 0.288 V
+     - comparator input pair 2.40 V, join and park switches 2.23 V, zeroing switches 2.20 V
+       with the pins at full scale; sampler well 0.288 V at power-up
 
 Before these figures the worst devices were the sampler's boost well at power-up (0.64 V at
 typical, 0.85 V at slow_cold, 0.86 V at slow_cold on 1.98 V) and the stack node of the kit's and2
@@ -567,6 +567,10 @@ What is left has these causes:
   kick of its reset edges.
 - The sampler's well keeps 0.29 to 0.30 V of forward bias (power-up at slow_cold, end of track at
   typical), within the row by a few millivolts.
+- The comparator's zeroing switches take 2.20 V from gate to drain at slow_cold on 1.98 V in the
+  frames with the pins at +-full scale, inside the input range, and 2.22 V at fast_hot with both
+  pins at vss. Their drains are the latch inputs, which the coupling capacitors carry; the cause
+  was not traced further.
 
 The top plates pass a rail because they sample the pins themselves and the ladder then moves
 both plates by half a step in opposite directions. Two cures are known, and neither is in the
@@ -951,6 +955,14 @@ Run time of the core's transients
    readings are limited by the default tolerances rather than by the step. The converter, the
    steps deck and the bisection now use 0.5 ns, and ``.ci/run`` on commit 457e383 took 18 minutes
    on 8 cores (98 CPU minutes). On commit a41c26b, held to 2 cores, it took 54 minutes.
+
+   The later benches (the range in mismatch at three corners, the stress bench, the crossings of
+   the sampled charge, the planted faults) brought ``.ci/run`` on a clean clone of commit 0ec125f
+   to 31.5 minutes held to 6 cores (140 CPU minutes) and 78 minutes held to 2 cores (151 CPU
+   minutes), the two side by side on separate cores, with a few single bench runs sharing them
+   for about ten minutes. Commit e9193cb took 53 minutes held to 6 cores, which it
+   shared with ``make mismatch-spread`` (three jobs) for its first 36 minutes (181 CPU minutes);
+   its 2-core time was not measured.
 
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded

@@ -7,15 +7,15 @@ at three corners (cases R3.1 to R3.3). Each case below is a failure that was sho
 arithmetic or simulation, with the fix that the design carries and the run that covers it. A case
 that still fails says so.
 
-Unless an entry says otherwise, its figures come from ``.ci/run`` on a clean clone of commit
-457e383 (``signoff run`` on signoff/wl_dac.toml and signoff/wacon_ladder.toml), where wl_dac is
-simulated from its extracted layout (capacitance only), the other blocks are schematics, and the
-model takes its parameters from those runs. No circuit changed since the run on commit 65b1922,
-which the tables of loads, crossings and mismatch below come from. The core's transients now run
-at a 0.5 ns step instead of 0.1 ns (design notes), which moved the range and offset figures by
-tenths of a millivolt and no code.
-Figures marked schematic come from the spec table of ``.ci/run`` on a clean clone of commit
-fc758b9, before the array was drawn.
+Cases R4.1 to R4.10 and the tables of loads, crossings and mismatch below take their figures
+from commit e9193cb: its clean-clone ``.ci/run`` (``signoff run`` on signoff/wl_dac.toml and
+signoff/wacon_ladder.toml), and ``make crossings``, ``make mismatch-spread`` and ``make
+range-spread`` on the same tree. wl_dac is simulated from its extracted layout (capacitance only),
+the other blocks are schematics, and the model takes its parameters from those runs. The earlier
+cases give the figures of the run when they were closed: unless an entry says otherwise, ``.ci/run``
+on a clean clone of commit 457e383, and for figures marked schematic, commit fc758b9, before the
+array was drawn. The circuits have changed since (the comparator, the sampler, node 1's drivers
+and the array), so those figures describe the design of their day.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,13 @@ fc758b9, before the array was drawn.
        budget by source at fast_hot. The park nmos is twice as wide, so the parked inputs settle at
        slow_cold. The range in mismatch has its own short bench (ladder_range, the steps and the
        offset bisection without the conversion) and the array is redrawn (R4.3).
-     - @@R41RUN
+     - Row ``dac_range_mismatch`` (bench ``ladder_range``, three fixed-seed samples at typical,
+       slow_cold and fast_hot): nine values from 1.1417 V (fast_hot, sample 3) to 1.1542 V, met with
+       29.7 mV of margin; the offsets of the samples lie within 0.44 mV at fast_hot. Row ``dac_range``
+       (``converter``): 1.1421 V at fast_hot, 1.1492 V typical, 1.1543 V slow_cold. ``make range-spread``, 30 fixed seeds
+       at fast_hot: 1.1409 to 1.1422 V, mean 1.1417 V, sigma 0.30 mV, mean less three sigma
+       1.1408 V against 1.112 V; offsets -1.10 to +0.71 mV, sigma 0.47 mV.
+       Extracted array, schematic core, clean-clone CI of commit e9193cb.
    * - R4.2
      - The sampler's long delay inverter threw its own output to -0.65 V and +2.43 V on every
        sample, and no bench read device voltages.
@@ -185,7 +191,17 @@ fc758b9, before the array was drawn.
      - The delay stage drives a 34 fF MIM load, several times the charge that its long devices
        throw. The stress bench reads every MOSFET of the core through power-up and six frames
        with the pins at both rails and at full scale.
-     - @@R42RUN
+     - Bench ``stress`` at typical, slow_cold and fast_hot (CI of commit e9193cb) and at slow_cold
+       on 1.98 V (``make crossings``): no sampler device takes more than 2.182 V, and the delay node
+       is not among the eight worst devices at any of them. Row ``stress_forward`` is met: 0.296 V
+       at worst (typical, sampler well), 0.288 V at slow_cold on 1.98 V. Row ``stress_voltage`` is
+       not met, 2.442 V at fast_hot and 2.404 V at slow_cold on 1.98 V, and stands in
+       signoff/pending: the top plates pass a rail by half the first step when both pins sit at
+       it, which the comparator's input pair and the join, park and sampler switches take (design
+       notes, Device stress). The planted fault ``delay_load_left_out`` stands in signoff/pending
+       with its row. After the mend ``join_charge`` gives 0.113 / 0.126 / 0.052 fC at typical /
+       slow_cold / fast_hot, 0.123 fC at slow_cold on 1.98 V and 0.034 fC at fast_hot on 1.62 V;
+       the sampler's SFDR is 106.7 dB at typical.
    * - R4.3
      - The range leaned on an extraction that counts Magic's coupling between each unit's metal4
        patch and its bottom plate, and the inner nodes carried three times the plan's load.
@@ -195,13 +211,16 @@ fc758b9, before the array was drawn.
        (``make lone-unit``: 5.83 fF from patch to plate, 3.9% of the kit's unit at typical), and
        the bench ladder_range_no_patch characterises the core with that coupling removed.
      - Every inner node now carries 15.30 fF and each top plate 4.23 fF, within the budgets that
-       the drawn unit gives (table below). @@R43RUN
+       the drawn unit gives (table below). Row ``dac_range_no_patch`` (fast_hot, the coupling taken out): 1.1397 V against
+       1.1421 V with it, so the margin without it is 27.7 mV (CI of commit e9193cb).
    * - R4.4
      - Common mode 0.86 mV and step match 0.16%, from an asymmetric array.
      - medium
      - Mirrored halves with identical wiring, every free slot a dummy, a 2 um ring gap all round,
        node-1, reset and vcm lines drawn the same for both ladders.
-     - @@R44RUN
+     - Row ``dac_common_mode``: 0.351 mV at worst (fast_hot), 65% below the 1 mV limit. Row
+       ``dac_step_match``: 0.011% at worst (fast_hot), 99% below 1%. Radix 1.8636 to 1.8946
+       (CI of commit e9193cb, extracted array).
    * - R4.5
      - The bootstrap cascode took 2.38 to 2.68 V with an input pin near vdda, and the datasheet
        stated no absolute input range.
@@ -209,7 +228,10 @@ fc758b9, before the array was drawn.
      - A pmos pull-up holds the cascode's source at vdda during track, so the cascode takes at
        most the input. The datasheet gives each pin's absolute range (vss to vdda) beside full
        scale.
-     - @@R45RUN
+     - Bench ``stress``: the bootstrap cascode is not among the eight worst devices at any corner
+       or at slow_cold on 1.98 V (CI of commit e9193cb and ``make crossings``). The datasheet's
+       Operating conditions give each pin's absolute range and what the top plates take when both
+       pins sit near one rail.
    * - R4.6
      - The model agreed with the transistors with no margin: two inputs lie 0.014 LSB from a
        rounding half, and the transistors were about 0.08% steeper than the model.
@@ -219,19 +241,24 @@ fc758b9, before the array was drawn.
        decision is made with the logic's edges, and aims the nulled steps from the run's own
        first readings. ``converter`` prints model_sum_error_lsb, the largest difference of the
        unrounded weighted sums.
-     - @@R46RUN
+     - Row ``model_agreement``: 0 LSB at every corner and in every sample. The unrounded
+       weighted sums differ by 0 LSB at every corner and in samples 1 and 2, and by 0.375 LSB in
+       sample 3 (CI of commit e9193cb).
    * - R4.7
      - The error budget did not add up (0.697 mV of parts against 0.685 mV in the record).
      - low
      - The budget is the noise-off record with the fitted weights plus kT/C and comparator noise
        at the rms that the model injects, and the weight residue is printed as a difference.
-     - Row ``model_budget`` (at most 1%): @@R47RUN
+     - Row ``model_budget`` (at most 1%): 0.64% / 0.30% / 0.77% at typical / slow_cold / fast_hot, on records of 65536 conversions.
+       On the 8192-point SNDR record the figure moved from +0.03% to +1.35% with the noise seeds
+       and missed at typical (design notes, Error budget that did not add up). CI of commit
+       e9193cb.
    * - R4.8
      - Missing codes were counted with noise on, which hid a code that a planted weight error
        left out.
      - low
      - ``model_linearity`` also counts missing codes on a noise-off ramp.
-     - Row ``model_missing_codes`` (none allowed, five samples): @@R48RUN.
+     - Row ``model_missing_codes`` (none allowed, five samples): none in any of the five samples with noise off or on (CI of commit e9193cb).
        ``tests/test_model_linearity.py`` plants 1.5 LSB on the first weight of an ideal ladder
        in the model and finds code 513 missing with noise off.
    * - R4.9
@@ -245,7 +272,10 @@ fc758b9, before the array was drawn.
        dummies wrongly and R3.2 left out a budget.
      - low
      - The README, datasheet and this table take their figures from the runs that they name.
-     - DR10 and R3.2 above give the redrawn array's counts and budgets. @@R410RUN
+     - DR10 and R3.2 above give the redrawn array's counts and budgets. The README's Results, the datasheet and this table name the run of each figure
+       (the clean-clone CI of commit e9193cb, ``make crossings``, ``make mismatch-spread`` and
+       ``make range-spread`` on the same circuits) and say whether it is extracted or schematic.
+       The range margins are stated as measured (R4.1).
 
 Extracted loads
 ---------------
@@ -413,8 +443,11 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at the four crossings of the ranges, on the
-extracted array (commit 65b1922). Every row was met at every crossing; the converter's run
-reports a failure only because row model_agreement is not measured until the model is built.
+extracted array (commit e9193cb): the converter at fast_hot on 1.62 V and the stress bench at
+slow_cold on 1.98 V, where each was weakest before. Every row was met at every crossing except
+stress_voltage at slow_cold on 1.98 V (2.404 V on the comparator's input pair, the cause given
+under R4.2), so the target ends with an error. The ss_passives_low run of ``join_charge`` also
+covers 1.62 and 1.98 V (0.1243 and 0.1222 fC), and the ff_passives_high one 0.0432 and 0.0624 fC.
 
 .. list-table::
    :header-rows: 1
@@ -425,61 +458,70 @@ reports a failure only because row model_agreement is not measured until the mod
      - ss_passives_low
      - ff_passives_high
    * - comparator_delay, ns (8)
-     - 0.6419
-     - 0.5602
-     - 0.7908
-     - 0.453
+     - 0.6681
+     - 0.6793
+     - 0.8361
+     - 0.5522
    * - comparator_noise, mV (0.5)
-     - 0.2031
-     - 0.2645
-     - 0.2673
-     - 0.2012
+     - 0.1996
+     - 0.2594
+     - 0.2706
+     - 0.1967
    * - sampler SFDR, dB (70, stretch)
-     - 100.7
-     - 99.98
-     - 112.7
-     - 104.5
+     - 102.4
+     - 93.51
+     - 115.5
+     - 96.85
    * - dac_common_mode, mV (1)
-     - 0.6772
-     - 0.8587
-     - 0.8549
-     - 0.6797
+     - 0.2769
+     - 0.3510
+     - 0.3542
+     - 0.2744
    * - dac_step_match, % (1)
-     - 0.1265
-     - 0.1628
-     - 0.1678
-     - 0.1272
+     - 0.00015
+     - 0.00087
+     - 0.01095
+     - 0.01048
    * - dac_radix_low (1.85)
-     - 1.873
-     - 1.879
-     - 1.879
-     - 1.873
+     - 1.8636
+     - 1.8662
+     - 1.8665
+     - 1.8636
    * - dac_radix_high (1.92)
-     - 1.902
-     - 1.913
-     - 1.913
-     - 1.902
+     - 1.8876
+     - 1.8946
+     - 1.8947
+     - 1.8875
    * - join_charge, fC (0.15)
-     - 0.1225
-     - 0.07364
-     - 0.1232
-     - 0.0915
+     - 0.1228
+     - 0.0342
+     - 0.1243
+     - 0.0624
+   * - stress_voltage, V (2.0, own row)
+     - 2.404, not met
+     - not run
+     - not run
+     - not run
+   * - stress_forward, V (0.3, own row)
+     - 0.2881
+     - not run
+     - not run
+     - not run
 
-At fast_hot on 1.62 V the converter gave a code error of 0.857 LSB (row code_error_typical, 1.5 LSB,
-judged here although the specification sets it at typical alone), 49.0 uW, and a range of
-1.1133 V. Outside signoff, a deck gave the sampler's on-resistance at most 259 ohm over the corners
-and crossings, before the array was drawn (design notes).
+At fast_hot on 1.62 V the converter gave a code error of 0.514 LSB (row code_error_typical, 1.5 LSB,
+judged here although the specification sets it at typical alone), model agreement 0 LSB with the
+unrounded sums 0.44 LSB apart, 65.8 uW, and a range of 1.1419 V. Outside signoff, a deck gave the
+sampler's on-resistance as 274 ohm at fast_hot on 1.62 V with the input at 1.5 V (design notes, Sampler).
 
 Mismatch spread
 ---------------
 
 ``make mismatch-spread`` converted the eight inputs at typical for seeds 1 to 10 on commit
-65b1922, with the extracted array. Every sample met the code-error and range rows; the worst range
-is 1.1123 V (seed 2). The offsets have a mean of 0.43 mV and a standard deviation of 6.5 mV over
-the ten seeds. That is more than the 4.7 to 4.9 mV of the 30-seed record under R3.1, which was
-taken with the smaller input pair, at slow_cold and fast_hot, on the schematic array; ten seeds
-are few, and the difference was not looked into further. The target ends with an error only
-because row model_agreement is not measured.
+e9193cb, with the extracted array, and the target passed. Every sample met the code-error, range
+and model-agreement rows (the model's codes equal the transistors' in every sample; the unrounded
+sums differ by at most 0.44 LSB). The worst range is 1.1479 V (seed 10). The offsets have a mean
+of -0.13 mV and a standard deviation of 0.45 mV over the ten seeds, against 6.5 mV before the
+preamplifier stored its own offset (commit 65b1922). The analog power runs from 71.0 to 76.7 uW.
 
 .. list-table::
    :header-rows: 1
@@ -491,52 +533,51 @@ because row model_agreement is not measured.
      - Offset over the conversions, mV
    * - 1
      - 0.5143
-     - 1.1169
-     - 7.0215
-     - 6.9307
+     - 1.1492
+     - -0.1465
+     - -0.1010
    * - 2
-     - 0.5143
-     - 1.1123
-     - 11.6113
-     - 11.6705
+     - 0.4857
+     - 1.1489
+     - -0.3613
+     - -0.3482
    * - 3
      - 0.5143
-     - 1.1182
-     - -4.2090
-     - -4.0754
+     - 1.1489
+     - -0.2832
+     - -0.1934
    * - 4
      - 0.4857
-     - 1.1229
-     - 0.6738
-     - 0.5881
+     - 1.1485
+     - 0.4785
+     - 0.5115
    * - 5
      - 0.5143
-     - 1.1198
-     - 3.8769
-     - 3.8113
+     - 1.1491
+     - -0.1855
+     - -0.1276
    * - 6
      - 0.5143
-     - 1.1212
-     - 2.4512
-     - 2.4229
+     - 1.1492
+     - -0.1855
+     - -0.1744
    * - 7
      - 0.5143
-     - 1.1142
-     - -8.4473
-     - -8.3221
+     - 1.1483
+     - 0.6152
+     - 0.6169
    * - 8
      - 0.5143
-     - 1.1202
-     - 3.2910
-     - 3.0137
+     - 1.1490
+     - -0.1270
+     - 0.0333
    * - 9
      - 0.5143
-     - 1.1172
-     - -5.1074
-     - -5.2852
+     - 1.1491
+     - -0.0293
+     - 0.0819
    * - 10
      - 0.5143
-     - 1.1156
-     - -6.8652
-     - -7.0697
-
+     - 1.1479
+     - -1.0254
+     - -1.0837

@@ -171,56 +171,74 @@ estimate inside the weighted sum is then about ten times too high.
 
 ## Results
 
-Figures from the spec tables of `.ci/run` on a clean clone of commit 457e383 (`make test`, which
-runs `signoff run signoff/wl_dac.toml -j 8`, verdict SIGNOFF PASS, and `signoff run
-signoff/wacon_ladder.toml -j 8`, verdict SIGNOFF PASS; 18 minutes on 8 cores, 98 CPU minutes). wl_dac is simulated from its extracted
-layout (capacitance only) in every bench that contains it; the samplers, the comparator and the
-rest of the core are schematics with estimated wire loads, and the model takes its parameters from
-them in the same run. The datasheet (doc/datasheet.rst) has the error budget, the power and the
-curves.
+Figures from the spec tables of `.ci/run` on a clean clone of commit e9193cb (`make test`, which
+runs `signoff run signoff/wl_dac.toml` and `signoff run signoff/wacon_ladder.toml` with one job a
+core, here 6; verdicts SIGNOFF PASS and SIGNOFF OPEN, with stress_voltage and the fault aimed at it
+as the only open items; 53 minutes held to 6 cores while other runs shared them, 181 CPU minutes).
+wl_dac is simulated from its extracted layout (capacitance only) in every bench that contains it;
+the samplers, the comparator and the rest of the core are schematics with estimated wire loads, and
+the model takes its parameters from them in the same run. The datasheet (doc/datasheet.rst) has the
+error budget, the power and the curves.
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
 | code_error_typical: eight DC inputs, calibrated | at most 1.5 LSB | 0.514 LSB, typical | transistors, extracted array |
-| code_error: the same, every corner | at most 3 LSB | 0.857 LSB, slow_cold and fast_hot | transistors, extracted array |
-| code_error_mismatch: three mismatch samples | at most 1.5 LSB | 0.514 LSB, every sample | transistors, extracted array |
-| model_agreement: model, noise off, against transistors | at most 1 LSB | 1 LSB, every corner and sample 2 | model and transistors |
-| power: analog blocks and reference charge | at most 300 uW | 54.4 uW, typical | transistors, extracted array |
-| comparator_delay at 2.3 mV overdrive | at most 8 ns | 0.854 ns, slow_cold at 125 C | schematic |
-| comparator_noise, input-referred, an estimate from .noise | at most 0.5 mV | 0.245 mV, fast_hot | schematic |
-| model_dnl: five mismatch samples, calibrated | at most 0.6 LSB | 0.488 LSB, sample 5 | model, extracted array |
-| model_inl: five mismatch samples, calibrated | at most 1 LSB | 0.430 LSB, sample 5 | model, extracted array |
-| model_sndr: -1 dBFS near 0.45 fs, every corner | at least 56 dB | 59.66 dB, fast_hot | model, extracted array |
-| model_sndr_stretch | at least 59 dB | 59.66 dB, fast_hot | model, extracted array |
-| sampler_sfdr_stretch near Nyquist | at least 70 dB | 108.8 dB, typical | schematic |
-| logic_bench: failed checks | at most 0 | 0 of 21926 | Icarus, RTL in the model |
+| code_error: the same, every corner | at most 3 LSB | 0.514 LSB, every corner | transistors, extracted array |
+| code_error_mismatch: three mismatch samples | at most 1.5 LSB | 0.514 LSB, samples 1 and 3 | transistors, extracted array |
+| model_agreement: model, noise off, against transistors | at most 1 LSB | 0 LSB, every corner and sample (unrounded sums within 0.375 LSB) | model and transistors |
+| power: analog blocks and reference charge | at most 300 uW | 73.4 uW, typical | transistors, extracted array |
+| comparator_delay at 2.3 mV overdrive | at most 8 ns | 0.851 ns, slow_cold at 125 C | schematic |
+| comparator_noise, input-referred, an estimate from .noise | at most 0.5 mV | 0.237 mV, fast_hot | schematic |
+| model_dnl: five mismatch samples, calibrated | at most 0.6 LSB | 0.488 LSB, sample 3 | model, extracted array |
+| model_inl: five mismatch samples, calibrated | at most 1 LSB | 0.475 LSB, sample 4 | model, extracted array |
+| model_missing_codes: five samples, noise-off ramp (own row) | none | none | model, extracted array |
+| model_sndr: -1 dBFS near 0.45 fs, every corner | at least 56 dB | 59.57 dB, fast_hot | model, extracted array |
+| model_sndr_stretch | at least 59 dB | 59.57 dB, fast_hot | model, extracted array |
+| model_budget: error budget against the whole record (own row) | at most 1% | 0.77%, fast_hot | model, extracted array |
+| sampler_sfdr_stretch near Nyquist | at least 70 dB | 106.7 dB, typical | schematic |
+| logic_bench: failed checks | at most 0 | 0 | Icarus, RTL in the model |
 | logic_reset: unknown outputs after reset | at most 0 | 0 | Icarus, RTL |
 | logic_route: violations after detailed routing | at most 0 | 0 | routed logic |
 | logic_setup_slow / logic_hold_slow, 5% derate | at least 0 ns | 2.398 / 0.669 ns | routed logic |
 | logic_setup_fast / logic_hold_fast, 5% derate | at least 0 ns | 3.956 / 0.120 ns | routed logic |
-| dac_common_mode (own row, also in signoff/wl_dac.toml) | at most 1 mV | 0.858 mV, fast_hot | extracted |
-| dac_step_match (own row) | at most 1 % | 0.174 %, fast_hot | extracted |
-| dac_radix_low / dac_radix_high (own rows) | 1.85 to 1.92 | 1.8732 slow_cold / 1.9128 fast_hot | extracted |
+| dac_common_mode (own row, also in signoff/wl_dac.toml) | at most 1 mV | 0.351 mV, fast_hot | extracted |
+| dac_step_match (own row) | at most 1 % | 0.011 %, fast_hot | extracted |
+| dac_radix_low / dac_radix_high (own rows) | 1.85 to 1.92 | 1.8636 slow_cold / 1.8946 fast_hot | extracted |
 | join_charge (own rows, three corners and two supply crossings) | at most 0.15 fC | 0.126 fC, slow_cold | transistors, extracted array |
-| dac_range, every corner (own row) | at least 1.112 V | 1.1130 V, fast_hot | transistors, extracted array |
-| dac_range_mismatch, three samples (own row) | at least 1.112 V | 1.1126 V, sample 2 (11.6 mV of offset) | transistors, extracted array |
+| dac_range, every corner (own row) | at least 1.112 V | 1.1421 V, fast_hot | transistors, extracted array |
+| dac_range_mismatch, three samples at each of three corners (own row) | at least 1.112 V | 1.1417 V, fast_hot sample 3 | transistors, extracted array |
+| dac_range_no_patch, fast_hot (own row) | at least 1.112 V | 1.1397 V | transistors, extracted array less the patch coupling |
+| stress_forward: junction forward bias, every corner (own row) | at most 0.3 V | 0.296 V, typical | transistors, extracted array |
+| stress_voltage: voltage across two terminals, every corner (own row) | at most 2.0 V | **not met**: 2.442 V, fast_hot (pending) | transistors, extracted array |
 
 The raw figures with nominal radix-1.8 weights are printed beside the calibrated ones and have no
-row: a code error of 30.1 to 40.1 LSB, a DNL of 1.47 LSB and an INL of 24.8 LSB at worst, and an
-SNDR of 30.2 dB at fast_hot. The two range rows are met with little to spare (1.0 mV at fast_hot
-and 0.6 mV in sample 2), and the design review (doc/design_review.rst) records that a part whose
-comparator offset lies three sigma out would miss the range at fast_hot.
+row: a code error of 37.1 to 40.1 LSB, a DNL of 1.60 LSB and an INL of 21.4 LSB at worst, and an
+SNDR of 31.8 dB at fast_hot. The range rows are met with 30.1 mV of margin at fast_hot, 29.7 mV in
+the worst mismatch sample and 27.7 mV with the patch coupling taken out. Over 30 fixed seeds at
+fast_hot on the extracted array (`make range-spread`, commit e9193cb) the range runs from 1.1409 to
+1.1422 V, mean 1.1417 V and sigma 0.30 mV, so the mean less three sigma is 1.1408 V, 28.8 mV above
+the limit; the offsets of those seeds have a sigma of 0.47 mV.
 
-Three planted faults are caught in that run: the comparator's input pair on one input
-(comparator_delay), the buffer of the n ladder's node-3 a line fed from na2, which leaves a gap in
-the ladder that calibration cannot close (model_sndr, 42.0 to 42.6 dB at the three corners), and the ladder lines of
-each node set one decision late (logic_bench). Two more, in signoff/wl_dac.toml, are caught by
-LVS against the drawn array.
+Four planted faults are caught in that run: the comparator's input pair on one input
+(comparator_delay), the coupling capacitors ten times too small (comparator_noise), the buffer of
+the n ladder's node-3 a line fed from na2, which leaves a gap in the ladder that calibration
+cannot close (model_sndr, 42.9 to 43.5 dB at the three corners), and the ladder lines of each
+node set one decision late (logic_bench). Two more, in signoff/wl_dac.toml, are caught by LVS against the drawn array.
 
-Nothing is open in signoff/pending.
+Open in signoff/pending, and printed by CI:
 
-The same figures came from `.ci/run` on clean clones of the later commits a41c26b (21 minutes on 8
-cores, and 54 minutes with the run held to 2 cores) and ddf3efd (22 minutes held to 6 cores).
+- stress_voltage. When both input pins sit at one rail, the first decision moves one top plate
+  past it by half the first step, and the devices on the top plates (the comparator's input pair,
+  the join and park switches, the sampler switch) take the supply plus that step: 2.20 V at
+  typical and 2.44 V at fast_hot. The causes and the cures not yet taken are in the design notes
+  (Device stress).
+- The planted fault delay_load_left_out, which aims at stress_voltage and cannot be judged while
+  that row fails without it.
+
+The tree before the error budget's longer records (commit 0ec125f) took 31.5 minutes on a clean
+clone held to 6 cores (140 CPU minutes) and 78 minutes held to 2 cores (151 CPU minutes). The
+longer records add about 8 CPU minutes to the spec stage and as many to the fault on the na3
+line; the 2-core time of commit e9193cb itself was not measured.
 
 ## Use
 
@@ -234,8 +252,8 @@ make test        # builds the logic from source, runs the Python tests and signo
 `make converter` characterises the core, calibrates it through the model and converts the eight
 inputs on transistors, printing each frame's code and every figure of the converter bench (about
 5 minutes on one core). It ends with status 0 when the bench's rows at typical are met. On a
-clean clone of commit eebe235 it did so, with code_error 0.514 LSB, model_agreement 1 LSB,
-power 54.4 uW and dac_range 1.1226 V.
+clean clone of commit e9193cb, with an empty HOME and held to 2 cores, it did so in 4.6 minutes,
+with code_error 0.514 LSB, model_agreement 0 LSB, power 73.4 uW and dac_range 1.1492 V.
 
 `.ci/run` installs what these use and then runs `make test`. Longer runs that CI does not repeat
 are make targets:
