@@ -962,7 +962,9 @@ Run time of the core's transients
    minutes), the two side by side on separate cores, with a few single bench runs sharing them
    for about ten minutes. Commit e9193cb took 53 minutes held to 6 cores, which it
    shared with ``make mismatch-spread`` (three jobs) for its first 36 minutes (181 CPU minutes);
-   its 2-core time was not measured.
+   its 2-core time was not measured there. Commit 7eebcae, the same sources with the documents,
+   took 44 minutes held to 6 cores (175 CPU minutes) and 81 minutes held to 2 cores (151 CPU
+   minutes), the two side by side on separate cores, with the same figures.
 
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded
