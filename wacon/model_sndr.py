@@ -12,7 +12,7 @@ from .bench import Run
 COUNT = 8192
 CYCLES = 3687
 # The budget is judged on a record eight times as long at the same frequency and level. On 8192
-# conversions its error moved by half a percent with the noise seeds, because the noise-off
+# conversions its error scattered by about half a percent with the noise seeds, because the noise-off
 # record's quantization error is itself one draw of 8192 points (design notes, Error budget
 # that did not add up).
 BUDGET_COUNT = 65536
@@ -52,18 +52,18 @@ def main():
     sndr = sndr_db(codes, CYCLES)
     sndr_raw = sndr_db(scores.raw_codes(decisions), CYCLES)
 
-    # error budget, one source at a time
-    # The noise-off record with the fitted weights holds quantization and the weight residue
-    # together. The residue is its difference from the same decisions scored with the step
-    # weights, so it can be negative where the fit trims the smallest weights.
+    # each noise source alone on the SNDR's record, printed beside its equation
     quiet_codes = simulator.sine("quiet", pins, AMPLITUDE, CYCLES, COUNT, ktc=False, comparator=False)[2]
     quiet = noise_power(quiet_codes)
     ktc = noise_power(simulator.sine("ktc", pins, AMPLITUDE, CYCLES, COUNT, comparator=False)[2]) - quiet
     comparator = noise_power(simulator.sine("comparator", pins, AMPLITUDE, CYCLES, COUNT, ktc=False)[2]) - quiet
-    # The budget itself, on the long records: the noise-off record plus each noise source at the rms
-    # that the model injects, against the whole record. The power that one source adds to the
-    # noise-off record also changes how the last step quantizes, and summing those differences
-    # overstated the whole record by 1.4% at typical.
+    # The budget, on the long records: the noise-off record plus each noise source at the rms that
+    # the model injects, against the whole record. The power that one source adds to the noise-off
+    # record also changes how the last step quantizes, and summing those differences overstated the
+    # whole record by 1.4% at typical. The noise-off record with the fitted weights holds
+    # quantization and the weight residue together. The residue is its difference from the same
+    # decisions scored with the step weights, so it can be negative where the fit trims the
+    # smallest weights.
     _, long_quiet_decisions, long_quiet_codes = simulator.sine("budget_quiet", pins, AMPLITUDE, BUDGET_CYCLES,
                                                                BUDGET_COUNT, ktc=False, comparator=False)
     exact, exact_offset = weights.bringup(measured["step_one"], measured["step_zero"], measured["gain"], measured["threshold"])
