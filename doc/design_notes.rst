@@ -684,6 +684,18 @@ stage and the inverter after it take 2.087 V there, and the forward bias reaches
 (``signoff sim`` of ``stress`` on a patched copy of the tree). At the other corners the row already
 fails without it.
 
+Holding back node 1 near a rail (attempt, not in this tree)
+   A later attempt, kept on branch dev-rail and not in this tree, put a detector on the pins. With
+   both pins near one rail, node 1 then makes only the inward half of its step. It also clamped the
+   preamplifier's outputs to within a threshold of vbias, and took out a series of smaller kicks in
+   the comparator, the sampler, the break-before-make delay and node 1's drivers. In development
+   runs of ``stress`` (schematic core with the extracted array) it gave 2.006 V at fast_hot and
+   2.047 V at slow_cold on 1.98 V. The clean-clone CI of that branch met ``stress_voltage`` at
+   typical and slow_cold and gave 2.0064 V at fast_hot. In the same run ``stress_forward`` rose to
+   0.3042 V at slow_cold and ``model_budget`` to 1.795 % at fast_hot, both rows that this tree
+   meets. Neither cause was traced, so the branch was not merged. Its design notes record the
+   steps and the widths tried for node 1's pull-down.
+
 Core
 ----
 
