@@ -88,8 +88,12 @@ the code. The absolute range of each input pin is vss to vdda. When both pins si
 0.25 V of the same rail, the first decision moves one top plate past that rail by half the first
 ladder step, and the devices on the top plates then take up to 2.44 V at fast_hot on a 1.98 V
 supply and 2.20 V at typical, more than the 2.0 V that the project holds them to (bench
-``stress``, schematic core with the extracted array; design notes, Device stress). No junction
-of the core is forward-biased by more than 0.30 V in the same bench.
+``stress``, schematic core with the extracted array; design notes, Device stress). On a 1.98 V
+supply some devices of the core also exceed 2.0 V with the pins inside full scale, at fast_hot and
+at slow_cold on 1.98 V: the comparator's zeroing switches take 2.20 V at slow_cold on 1.98 V with
+the pins at +-full scale (bench ``stress`` in ``make crossings`` on commit e9193cb, schematic core
+with the extracted array). A stress counts when it lasts 0.1 ns; shorter spikes are not in these
+figures. No junction of the core is forward-biased by more than 0.30 V in the same bench.
 
 Conversion
 ----------

@@ -230,8 +230,11 @@ Open in signoff/pending, and printed by CI:
 - stress_voltage. When both input pins sit at one rail, the first decision moves one top plate
   past it by half the first step, and the devices on the top plates (the comparator's input pair,
   the join and park switches, the sampler switch) take the supply plus that step: 2.20 V at
-  typical and 2.44 V at fast_hot. The causes and the cures not yet taken are in the design notes
-  (Device stress).
+  typical and 2.44 V at fast_hot. On a 1.98 V supply some devices also exceed 2.0 V with the pins
+  inside full scale: the comparator's zeroing switches take 2.20 V at slow_cold on 1.98 V with the
+  pins at +-full scale (bench `stress` in `make crossings` on commit e9193cb, schematic core with
+  the extracted array). A stress counts when it lasts 0.1 ns. The causes and the cures not yet
+  taken are in the design notes (Device stress).
 - The planted fault delay_load_left_out, which aims at stress_voltage and cannot be judged while
   that row fails without it.
 
