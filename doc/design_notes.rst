@@ -976,7 +976,11 @@ Run time of the core's transients
    shared with ``make mismatch-spread`` (three jobs) for its first 36 minutes (181 CPU minutes);
    its 2-core time was not measured there. Commit 7eebcae, the same sources with the documents,
    took 44 minutes held to 6 cores (175 CPU minutes) and 81 minutes held to 2 cores (151 CPU
-   minutes), the two side by side on separate cores, with the same figures.
+   minutes), the two side by side on separate cores, with the same figures. On a machine whose
+   cores run at 2.0 GHz the benches took two to three times as long: at -j 8 model_sndr needed
+   about 22 minutes at a corner, past its time-out of 20, and the time-outs of the converter and
+   model benches are now 45 minutes. Commit 7723649 then took 128 minutes held to 6 cores, and a
+   run held to 2 cores beside it was stopped unfinished after 138 minutes.
 
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded

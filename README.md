@@ -244,6 +244,13 @@ held to 2 cores (151 CPU minutes), the two side by side on separate cores. On 6 
 stage takes 17 of those minutes, most of it the model_sndr bench that the na3 fault runs again at
 three corners with the budget's long records.
 
+On a machine whose cores run at 2.0 GHz the same benches took two to three times as long. There
+`.ci/run` on a clean clone of commit 7723649 exited 0 with the same verdicts and the same figures in
+128 minutes held to 6 cores. A run held to the other 2 cores beside it had not finished after 138
+minutes, with its converter, comparator, dac_steps and join_charge benches done and the rest of the
+spec stage and the fault stage still to run, and was stopped. On such a machine CI does not finish
+within 120 minutes on 2 cores.
+
 ## Use
 
 Set-up on a fresh machine needs two commands, from the repository root:
