@@ -977,10 +977,13 @@ Run time of the core's transients
    its 2-core time was not measured there. Commit 7eebcae, the same sources with the documents,
    took 44 minutes held to 6 cores (175 CPU minutes) and 81 minutes held to 2 cores (151 CPU
    minutes), the two side by side on separate cores, with the same figures. On a machine whose
-   cores run at 2.0 GHz the benches took two to three times as long: at -j 8 model_sndr needed
-   about 22 minutes at a corner, past its time-out of 20, and the time-outs of the converter and
-   model benches are now 45 minutes. Commit 7723649 then took 128 minutes held to 6 cores, and a
-   run held to 2 cores beside it was stopped unfinished after 138 minutes.
+   cores run at 2.0 GHz the benches took two to three times as long. In the clean-clone CI of
+   commit 99a7f21 at -j 8, converter took up to 17.5 minutes at a corner and model_linearity up to
+   15.4, and model_sndr's time-out of 20 minutes ended it at every corner with its last record
+   about two thirds written, which puts a whole run near 22 minutes. The time-outs of these three
+   benches, a guard against a hung run, are now 45 minutes, at least twice the longest run.
+   Commit 7723649 then took 128 minutes held to 6 cores, and a run held to 2 cores beside it was
+   stopped unfinished after 138 minutes.
 
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded
