@@ -162,7 +162,10 @@ $(COSIM_DIR)/params: FORCE
 
 MODEL := model/wl_adc_model_tb.sv model/wl_adc_model.sv rtl/wl_sar.sv
 
+# the benches run the model's program from Verilator, built here once for its sources; Icarus
+# compiles the same sources with its warnings on, and runs them in the logic's benches
 model: build/model/wl_adc_model.vvp
+	python3 -m wacon.model
 
 build/model/wl_adc_model.vvp: $(MODEL)
 	mkdir -p $(@D)

@@ -946,6 +946,14 @@ Calibration ramp one step off
    0.514 LSB, and the model's codes agree with them within 1 LSB (frame 6 lies 0.01 LSB from a
    rounding boundary).
 
+Noise draws from Verilator
+   Verilator 5.046 takes the seed of ``$dist_normal`` as an output alone, and its localize pass
+   made each noise seed, which nothing else reads, a local that starts from zero at every draw.
+   The model's records then differed from Icarus's wherever noise decides: 1895 of 8192
+   conversions of a noisy ramp, in their last decisions. Printing a seed hid the fault, which
+   pointed at the optimizer. The model is built with ``-fno-localize``, and a test runs a noisy ramp
+   and a noisy sine through both simulators and wants the same records.
+
 String case statements in Icarus
    Icarus Verilog 13 compiles a ``case`` on a string but fails at run time with an operand width
    error, so the parameter reader and the stimulus choice use ``if`` chains.
@@ -984,6 +992,22 @@ Run time of the core's transients
    benches, a guard against a hung run, are now 45 minutes, at least twice the longest run.
    Commit 7723649 then took 128 minutes held to 6 cores, and a run held to 2 cores beside it was
    stopped unfinished after 138 minutes.
+
+   CI on 2 cores then ran past 120 minutes in the fault stage. Three changes cut the work, and
+   none moves a figure. (1) The model ran in Icarus at about 2 ms a conversion, so model_sndr's
+   seven records (163840 conversions) took 11 minutes at a corner and model_linearity's two ramps
+   6 minutes a sample; the benches now run the model as a program that Verilator builds once for
+   each set of its sources, which wrote the same seven records of typical bit for bit in 37 s
+   (records of the clean-clone CI of commit 7723649, run again). (2) converter, model_linearity,
+   model_sndr and ladder_range each characterised the core, about 9 minutes of the same decks at
+   one corner and draw, at typical three or four times. Each deck now runs once in a tree: a later
+   bench copies the log of the same deck from build/spice-cache, keyed by a digest of the deck and
+   of all that it reads, and says so. ladder_range lists the converter's cells, and2_1 among them,
+   so that its decks are the converter's. On one tree ``signoff sim`` of model_sndr and then of
+   converter at typical printed the same lines as that CI run, with the converter's five decks of
+   characterisation taken from model_sndr's. (3) The steps, nulled and bisection decks keep only
+   the nodes that they read; at typical their readings matched those with every node kept to the
+   last digit, and the nulled and bisection decks took 5% and 11% less time.
 
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded

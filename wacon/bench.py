@@ -25,6 +25,8 @@ class Run:
             raise SystemExit(f"not run by signoff: {missing.args[0]} is not set")
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.root = Path.cwd()
+        # decks that several benches write alike at one corner and sample run once (ngspice.run)
+        self.cache = self.root / "build" / "spice-cache"
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"missing {path}")

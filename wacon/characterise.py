@@ -15,6 +15,11 @@ TRIM_SPAN = 0.02
 TRIM_ROUNDS = 11
 # the first six nodes move the top plates so far that the preamplifier's input capacitance changes
 NULLED_NODES = range(1, 7)
+# Only the nodes that a deck reads are kept through its transient. The readings are the same to the
+# last digit as with every node kept, in 5 to 10% less time (design notes, Run time of the core's
+# transients).
+SAVE_TOP_PLATES = ".save v(xadc.topp) v(xadc.topn)"
+SAVE_DECISION = ".save v(cmp)"
 
 
 def _track(lines, start, track=250e-9):
@@ -41,7 +46,7 @@ class _Samples:
 
     def cards(self, run, title):
         return [title, *run.includes("wl_adc"), core_instance(), *supplies(), *input_sources(self.inputs),
-                *self.lines.logic_sources(), TOLERANCES, f".tran {TIME_STEP} {self.time:.6g}"]
+                *self.lines.logic_sources(), TOLERANCES, SAVE_TOP_PLATES, f".tran {TIME_STEP} {self.time:.6g}"]
 
 
 def _read(name, at):
@@ -113,7 +118,7 @@ def offset_deck(run, span=TRIM_SPAN, rounds=TRIM_ROUNDS):
     cards = ["core offset", *run.includes("wl_adc"), core_instance(), *supplies(),
              f"vinp vinp_source 0 dc {high}", "rinp vinp_source vinp 1000",
              f"vinn vinn_source 0 dc {low}", "rinn vinn_source vinn 1000",
-             *lines.logic_sources(), TOLERANCES,
+             *lines.logic_sources(), TOLERANCES, SAVE_DECISION,
              ".control",
              f"let low = {-span}",
              f"let high = {span}",
@@ -161,7 +166,7 @@ def bisection(run):
     """Threshold and its final bounds from the offset deck, run in the run's folder."""
     path = run.folder / "offset.sp"
     path.write_text(offset_deck(run))
-    return read_bisection(ngspice.run(path), path)
+    return read_bisection(ngspice.run(path, run.cache), path)
 
 
 def _differential(found, name, where):
@@ -174,7 +179,7 @@ def characterise(run):
     text, toggles = steps_deck(run)
     path = run.folder / "steps.sp"
     path.write_text(text)
-    found = ngspice.values(ngspice.run(path))
+    found = ngspice.values(ngspice.run(path, run.cache))
 
     gain = (_differential(found, "plus", path) - _differential(found, "minus", path)) / (2 * SMALL_VOLTS)
     sampled_offset = _differential(found, "zero", path)
@@ -186,7 +191,7 @@ def characterise(run):
     text, nulled = nulled_deck(run, nulled_aims(step_one, step_zero, gain, sampled_offset))
     path = run.folder / "nulled.sp"
     path.write_text(text)
-    found = ngspice.values(ngspice.run(path))
+    found = ngspice.values(ngspice.run(path, run.cache))
     for node, decision, volts, _ in nulled:
         move = _differential(found, f"null{node}_{decision}", path) - (gain * volts + sampled_offset)
         (step_one if decision else step_zero)[node] = -move if decision else move

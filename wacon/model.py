@@ -1,7 +1,12 @@
 """The real-number model: its parameters from block runs, its build and its records."""
 
+import fcntl
+import hashlib
 import re
+import shutil
 import subprocess
+import tempfile
+from pathlib import Path
 
 from . import estimator, ngspice, stimulus, weights
 from .bench import supplies
@@ -9,6 +14,12 @@ from .characterise import characterise
 from .core import SOURCE_OHMS, core_instance
 
 MODEL_SOURCES = ["model/wl_adc_model_tb.sv", "model/wl_adc_model.sv", "rtl/wl_sar.sv"]
+MODEL_TOP = "wl_adc_model_tb"
+# Verilator 5.046 takes the seed of $dist_normal as an output alone, and its localize pass then turns
+# a seed that nothing else reads into a local that starts from zero at every draw, so the noise no
+# longer follows its seed. -fno-localize keeps the seeds where the model declares them; the records
+# then match Icarus bit for bit (tests/test_model_simulators.py). One build job, as for every run here.
+VERILATOR_FLAGS = ["--binary", "--timing", "-fno-localize", "--build-jobs", "1", "--top-module", MODEL_TOP]
 CALIBRATION_COUNT = 4096
 SEEDS = {"ktc_seed": 11, "comparator_seed": 23}
 TRACK_STEP = 0.2
@@ -70,7 +81,7 @@ def comparator_noise(run):
             if not re.match(r"\s*\.(lib|include)\b", line, re.I)]
     path = run.folder / "noise.sp"
     path.write_text("\n".join(["preamplifier noise", *run.includes(), *body, ""]))
-    noise_mv, = ngspice.need(ngspice.values(ngspice.run(path)), ["input_noise_mv"], path)
+    noise_mv, = ngspice.need(ngspice.values(ngspice.run(path, run.cache)), ["input_noise_mv"], path)
     return noise_mv * 1e-3
 
 
@@ -79,7 +90,7 @@ def parameters(run):
     measured = characterise(run)
     path = run.folder / "tracking.sp"
     path.write_text(sampler_deck(run))
-    r_on, c_sampled = tracking(ngspice.values(ngspice.run(path)), path)
+    r_on, c_sampled = tracking(ngspice.values(ngspice.run(path, run.cache)), path)
     values = {"r_source": SOURCE_OHMS, "r_on": r_on, "c_sampled": c_sampled, "temperature": run.temp + 273.15,
               "gain": measured["gain"], "input_offset": measured["threshold"], "comparator_noise": comparator_noise(run)}
     for node, (one, zero) in enumerate(zip(measured["step_one"], measured["step_zero"]), 1):
@@ -89,16 +100,14 @@ def parameters(run):
 
 
 class Model:
-    """The model built once in a folder, and run there with one set of parameters."""
+    """The model run in a folder with one set of parameters, from a program built once for its sources."""
 
     def __init__(self, root, folder, values):
-        self.root = root
+        self.root = Path(root)
         self.folder = folder
         self.values = values
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.program = folder / "model.vvp"
-        self._call(["iverilog", "-g2012", "-o", str(self.program), *(str(root / source) for source in MODEL_SOURCES)],
-                   folder / "build.log")
+        self.program = build(self.root)
 
     def _call(self, command, log_path):
         with open(log_path, "w") as log:
@@ -119,7 +128,7 @@ class Model:
         record_path.unlink(missing_ok=True)
         arguments = [f"+parameters={parameter_path.name}", f"+pins={pins_path.name}", f"+record={record_path.name}",
                      *(f"+{key}={value}" for key, value in stimulus_args.items())]
-        self._call(["vvp", "-n", self.program.name, *arguments], self.folder / f"{name}.log")
+        self._call([str(self.program), *arguments], self.folder / f"{name}.log")
         return estimator.read_record(record_path)
 
     def dc(self, name, pins, levels, **noise):
@@ -135,6 +144,47 @@ class Model:
                            **noise)
 
 
+def _build_call(command, folder, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode:
+        raise ngspice.SimulationError(f"{command[0]} failed, see {log_path}")
+
+
+def build_key(root):
+    """What the model's program follows: its sources, Verilator's version and flags."""
+    digest = hashlib.sha256()
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
+    for part in [version, " ".join(VERILATOR_FLAGS)]:
+        digest.update(part.encode() + b"\0")
+    for source in MODEL_SOURCES:
+        digest.update(source.encode() + b"\0" + (Path(root) / source).read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def build(root):
+    """The model compiled by Verilator, once for each set of sources, in build/model of the project.
+
+    Benches that start together take turns on a lock, and the program appears only whole, so a bench
+    never runs one that another is still writing. A patched copy of the sources builds its own."""
+    base = Path(root) / "build" / "model"
+    base.mkdir(parents=True, exist_ok=True)
+    key = build_key(root)
+    folder = base / f"verilator-{key}"
+    program = folder / f"V{MODEL_TOP}"
+    with open(base / f"verilator-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not program.is_file():
+            work = Path(tempfile.mkdtemp(prefix=f"verilator-{key}.", dir=base))
+            _build_call(["verilator", *VERILATOR_FLAGS, "-Mdir", str(work),
+                         *(str(Path(root) / source) for source in MODEL_SOURCES)], work, work / "build.log")
+            if not (work / f"V{MODEL_TOP}").is_file():
+                raise ngspice.SimulationError(f"Verilator left no program, see {work / 'build.log'}")
+            shutil.rmtree(folder, ignore_errors=True)
+            work.rename(folder)
+    return program
+
+
 def calibrate(model):
     """Weights and offset fitted to the model's raw decisions on a full-scale ramp, every noise source on.
 
@@ -142,3 +192,7 @@ def calibrate(model):
     inputs, decisions, _ = model.ramp("calibration", weights.fixed(*weights.nominal()), -weights.FULL_SCALE,
                                       weights.FULL_SCALE, CALIBRATION_COUNT)
     return estimator.fit(inputs, decisions)
+
+
+if __name__ == "__main__":
+    print(f"model program: {build(Path.cwd())}")

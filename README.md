@@ -84,7 +84,9 @@ sampling instant, a ladder that moves the top plates by half of each node's meas
 driver line, and a comparator with an input offset and Gaussian input noise. Noise comes from
 `$dist_normal` with fixed seeds, and each source can be turned off. model/wl_adc_model_tb.sv
 converts a staircase ramp, a coherent sine or a list of DC levels and writes one line a conversion
-(input, raw decisions, code). It runs in Icarus Verilog, built in each run's folder.
+(input, raw decisions, code). The benches run it as a program that Verilator builds once for
+each set of its sources, in build/model (wacon/model.py); on the same records it writes what
+Icarus Verilog writes, bit for bit (tests/test_model_simulators.py).
 
 The model takes its parameters from block runs in the same signoff run, at the same corner and
 mismatch draw (wacon/model.py): the steps of every node both ways and the input gain from the core
@@ -95,7 +97,11 @@ clock period after the sampling instant, where the conversion makes its first de
 control lines at the logic's 200 ps edges. The first six steps are read from samples that each
 step brings back to balance, aimed from a first reading of every step in the same run, and every
 deck of the core runs at reltol 1e-4 and chgtol 1e-16, because the default tolerances moved the
-gain by 0.05% (design notes). Calibration converts a
+gain by 0.05% (design notes). The benches converter, model_linearity, model_sndr and ladder_range
+write these decks alike at one corner and mismatch draw, so each such deck runs once in a tree: a
+later bench finds its log in build/spice-cache under a digest of the deck, of every file that it
+includes outside the kit, of ngspice's start-up file and of ngspice's version, copies it beside its
+own deck, and says on its output that it did (wacon/ngspice.py). Calibration converts a
 4096-point ramp over full scale with every noise source on and fits the twelve weights and the
 offset by least squares (wacon/estimator.py), dropping records whose decisions are all ones or all
 zeros. The fitted weights are the pins of every calibrated row: the converter bench builds its
@@ -299,8 +305,10 @@ the rows without samples.
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`) and Yosys with read_slang.
-- Icarus Verilog 13 (iverilog and vvp), for the model and the logic's benches, and the OpenROAD
+- ngspice 45 with XSPICE d_cosim, Verilator 5 (through `ngspice vlnggen` for the logic in the
+  core's runs, and alone for the model's program) and Yosys with read_slang.
+- Icarus Verilog 13 (iverilog and vvp), for the logic's benches and the test that holds the
+  model's program to the same records as Icarus, and the OpenROAD
   flow scripts under `$FLOW_HOME` with their OpenROAD and Yosys.
 - The sky130A PDK under `$PDK_ROOT`, with its combined ngspice models and the hd standard cells.
 - Magic, netgen and KLayout, for the drawn array's checks and extraction, and the klayout Python
