@@ -69,6 +69,14 @@ def test_a_missing_include_fails(tmp_path):
         ngspice.deck_key(deck)
 
 
+@pytest.mark.parametrize("card", ['.lib "models.lib" tt', '.model logic d_cosim simulation="./logic.so"'])
+def test_a_deck_that_reads_a_file_otherwise_cannot_be_kept(tmp_path, card):
+    deck = write(tmp_path / "a")
+    deck.write_text(deck.read_text().replace(".op", f"{card}\n.op"))
+    with pytest.raises(ngspice.SimulationError, match="would not follow"):
+        ngspice.deck_key(deck)
+
+
 def test_the_second_bench_takes_the_first_run_log(tmp_path, capsys):
     cache = tmp_path / "cache"
     first = ngspice.run(write(tmp_path / "a", "one"), cache)

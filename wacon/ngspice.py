@@ -56,6 +56,8 @@ def values(text):
 
 
 INCLUDE = re.compile(r"^\s*\.include\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.I)
+# other ways for a deck to read a file, which the key does not follow
+UNKEYED = re.compile(r"^\s*\.(lib|inc\b)|simulation\s*=|^\s*(source|load|codemodel|osdi)\b", re.I)
 
 
 def _cards(path, kit, seen=()):
@@ -69,6 +71,8 @@ def _cards(path, kit, seen=()):
         if line.lstrip().startswith("*"):
             continue
         match = INCLUDE.match(line)
+        if not match and UNKEYED.search(line):
+            raise SimulationError(f"{path}: '{line.strip()}' reads a file that the key of a kept run would not follow")
         if match:
             name = next(group for group in match.groups() if group)
             target = (path.parent / name).resolve()
