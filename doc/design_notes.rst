@@ -1009,6 +1009,15 @@ Run time of the core's transients
    the nodes that they read; at typical their readings matched those with every node kept to the
    last digit, and the nulled and bisection decks took 5% and 11% less time.
 
+   With these, ``.ci/run`` on a clean clone of commit 06a68d1, held to 2 cores of the 2.0 GHz
+   machine with the other six idle, took 144 minutes (279 CPU minutes): the spec stage 106
+   minutes, with a converter run near 12 minutes against 18 beside five others in the 6-core run
+   of commit 7723649, and the fault stage 34 minutes, where the four long runs of the na3 and
+   delay-load faults shared the two cores. Every figure of the spec stage was that of commit
+   7723649's run. That is still past 120 minutes on such a machine. What remains is the
+   transistor-level work: 18 characterisations (about 6 minutes each there), 6 conversions,
+   5 sampled-charge runs and 6 stress runs, none shared between benches.
+
 Transistors steeper than the model
    On the core at typical (``converter``, commit 11ef56c's benches) the transistors' unrounded
    weighted sums ran from 0.43 LSB below to 0.34 LSB above the ideal code across the eight inputs,

@@ -252,10 +252,15 @@ three corners with the budget's long records.
 
 On a machine whose cores run at 2.0 GHz the same benches took two to three times as long. There
 `.ci/run` on a clean clone of commit 7723649 exited 0 with the same verdicts and the same figures in
-128 minutes held to 6 cores. A run held to the other 2 cores beside it had not finished after 138
-minutes, with its converter, comparator, dac_steps and join_charge benches done and the rest of the
-spec stage and the fault stage still to run, and was stopped. On such a machine CI does not finish
-within 120 minutes on 2 cores.
+128 minutes held to 6 cores, and a run held to the other 2 cores beside it was stopped unfinished
+after 138 minutes. Since then the model runs from Verilator, and each characterisation deck runs
+once in a tree (design notes, Run time of the core's transients). On the same machine `.ci/run` on
+a clean clone of commit 06a68d1, held to 2 cores with the other six idle, exited 0 with the same
+verdicts in 144 minutes (279 CPU minutes): 4 minutes to build and to judge the drawn array, 106 for
+the spec stage and 34 for the fault stage, where the na3 fault's model_sndr and the delay-load
+fault's stress bench run two corners at a time each on the two cores. Its 89 figures of the spec
+stage were those of commit 7723649's run, digit for digit. On such a machine CI still does not
+finish within 120 minutes on 2 cores.
 
 ## Use
 
