@@ -69,7 +69,8 @@ def test_a_missing_include_fails(tmp_path):
         ngspice.deck_key(deck)
 
 
-@pytest.mark.parametrize("card", ['.lib "models.lib" tt', '.model logic d_cosim simulation="./logic.so"'])
+@pytest.mark.parametrize("card", ['.lib "models.lib" tt', '.model logic d_cosim simulation="./logic.so"',
+                                  '.include more.spice $ an include that the key would not read'])
 def test_a_deck_that_reads_a_file_otherwise_cannot_be_kept(tmp_path, card):
     deck = write(tmp_path / "a")
     deck.write_text(deck.read_text().replace(".op", f"{card}\n.op"))

@@ -110,10 +110,8 @@ class Model:
         self.program = build(self.root)
 
     def _call(self, command, log_path):
-        with open(log_path, "w") as log:
-            done = subprocess.run(command, cwd=self.folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log_path.read_text(errors="replace")
-        if done.returncode or re.search(r"^(FATAL|ERROR|VVP ERROR)|\berror\b", text, re.M | re.I):
+        _logged(command, self.folder, log_path)
+        if re.search(r"^(FATAL|ERROR|VVP ERROR)|\berror\b", log_path.read_text(errors="replace"), re.M | re.I):
             raise ngspice.SimulationError(f"{command[0]} failed, see {log_path}")
 
     def record(self, name, pins, stimulus_args, ktc=True, comparator=True):
@@ -144,7 +142,7 @@ class Model:
                            **noise)
 
 
-def _build_call(command, folder, log_path):
+def _logged(command, folder, log_path):
     with open(log_path, "w") as log:
         done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if done.returncode:
@@ -176,8 +174,8 @@ def build(root):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not program.is_file():
             work = Path(tempfile.mkdtemp(prefix=f"verilator-{key}.", dir=base))
-            _build_call(["verilator", *VERILATOR_FLAGS, "-Mdir", str(work),
-                         *(str(Path(root) / source) for source in MODEL_SOURCES)], work, work / "build.log")
+            _logged(["verilator", *VERILATOR_FLAGS, "-Mdir", str(work),
+                     *(str(Path(root) / source) for source in MODEL_SOURCES)], work, work / "build.log")
             if not (work / f"V{MODEL_TOP}").is_file():
                 raise ngspice.SimulationError(f"Verilator left no program, see {work / 'build.log'}")
             shutil.rmtree(folder, ignore_errors=True)

@@ -57,7 +57,7 @@ def values(text):
 
 INCLUDE = re.compile(r"^\s*\.include\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.I)
 # other ways for a deck to read a file, which the key does not follow
-UNKEYED = re.compile(r"^\s*\.(lib|inc\b)|simulation\s*=|^\s*(source|load|codemodel|osdi)\b", re.I)
+UNKEYED = re.compile(r"^\s*\.(lib|inc)|simulation\s*=|^\s*(source|load|codemodel|osdi)\b", re.I)
 
 
 def _cards(path, kit, seen=()):
